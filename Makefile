@@ -1,0 +1,37 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/adc.toml
+REVIEW := review/review.toml
+export TMPDIR ?= /tmp
+
+include mk/logic.mk
+
+.PHONY: all netlist sim test unit pending signoff clean
+
+all: netlist logic
+
+netlist: analog/adc.sp
+
+analog/adc.sp: scripts/gen_adc.py
+	$(PYTHON) scripts/gen_adc.py > $@
+
+# whole converter at the typical corner: calibrate, convert the ramp, print codes and DNL
+sim: all
+	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+test: all unit pending signoff
+
+include mk/review.mk
+
+clean:
+	rm -rf build
