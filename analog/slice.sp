@@ -35,9 +35,9 @@ xpre inp inn outp outn nbias vdd vss preamp
 xbankp outp tb0 tb1 tb2 tb3 tb4 tb5 vdd trim_bank
 xbankn outn t0 t1 t2 t3 t4 t5 vdd trim_bank
 
-* half step on outp
-* one unit on outp is half of a code step, which moves one unit from outn to outp
-xhs hs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* half step on outp, in conversion only
+* the search then stops half a step above its crossing, so the code it keeps sits within half a step of the tap
+xhs hs cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhu outp outp hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire across the trim banks

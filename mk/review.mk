@@ -1,0 +1,62 @@
+# runs behind the design review findings, each leaving its printed figures in doc/review
+REVIEW_OUT := doc/review
+REVIEW_SIM = $(SIGNOFF) sim $(REVIEW)
+RECORD = 2>&1 | tee -a $(REVIEW_OUT)/$@.txt
+
+.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13
+
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13
+
+$(REVIEW_OUT):
+	mkdir -p $@
+
+review-r1: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(REVIEW_SIM) slice_op --corner tt $(RECORD)
+	$(REVIEW_SIM) slice_op --corner slow --at temp=-40,125 $(RECORD)
+
+review-r2: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in tt slow fast slow_hot fast_cold; do $(REVIEW_SIM) switch_res --corner $$corner $(RECORD); done
+
+review-r3: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in tt slow fast; do $(REVIEW_SIM) slice_trim --corner $$corner $(RECORD); done
+
+review-r4: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(REVIEW_SIM) bias_op --schematic --corner tt $(RECORD)
+	$(REVIEW_SIM) bias_op --schematic --corner fast $(RECORD)
+	$(REVIEW_SIM) bias_op --schematic --corner slow --at temp=-40,125 $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) bias_start --corner slow $(RECORD)
+
+review-r5: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(REVIEW_SIM) clk_to_q --corner fast $(RECORD)
+	$(REVIEW_SIM) clk_to_q --corner slow $(RECORD)
+
+review-r6: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(PYTHON) -m pytest -v tests/test_startup.py $(RECORD)
+
+review-r7: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(MAKE) -s logic-check $(RECORD)
+
+# the 6 mV shift is planted in a copy of the project, in the 125 C analysis only
+review-r8: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	rm -rf build/review-r8 && mkdir -p build/review-r8
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review-r8
+	cd build/review-r8 && patch -p1 < ../../tests/review/hold_shift_125.patch && $(MAKE) -s logic \
+	  && $(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 0 2>&1 | tee -a ../../$(REVIEW_OUT)/$@.txt
+
+review-r11: all | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt --samples 0 $(RECORD)
+	grep -h "Total analysis time" build/signoff/adc.sim.adc_ramp/spec/adc_ramp/tt/run.log $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 0 $(RECORD)
+
+review-r13: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(SIGNOFF) sim $(CONFIG) slice_cal --corner fast $(RECORD)
