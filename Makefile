@@ -18,7 +18,8 @@ analog/adc.sp: scripts/gen_adc.py
 
 # whole converter at the typical corner: calibrate, convert the ramp, print codes and DNL
 sim: all
-	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
+	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt --samples 0
+	$(PYTHON) meas/adc_ramp.py build/signoff/adc.sim.adc_ramp/spec/adc_ramp/tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

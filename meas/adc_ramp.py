@@ -165,6 +165,7 @@ def figures(table, params):
         "supply_ma": supply * 1e3,
         "transitions_v": transitions,
         "dnl": dnl,
+        "codes": [code for _, code, _, _ in samples],
     }
 
 
@@ -179,6 +180,7 @@ def main(argv=None):
     except RampError as error:
         print(f"adc_ramp: {error}", file=sys.stderr)
         return 2
+    print("codes from cal_done: " + " ".join(str(code) for code in result["codes"]))
     print("transitions (mV): " + " ".join(f"{value * 1e3:.2f}" for value in result["transitions_v"]))
     print("dnl by code (LSB): " + " ".join(f"{value:+.3f}" for value in result["dnl"]))
     print(f"code_faults = {result['code_faults']}")

@@ -1,0 +1,117 @@
+Design review findings
+======================
+
+The plan of the converter was reviewed before design by readers who had only the specification and the plan, and again later by reading the plan against the specification. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. The runs are make targets (``make review-r1`` and so on) whose printed figures are kept in ``doc/review/``. Every figure here is from the schematic with estimated wire loads; nothing has been drawn or extracted yet.
+
+Severity is *blocking* where a row of the specification fails without the fix, *margin* where a row passes with less margin than budgeted, and *minor* otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - pfet_01v8 loads at L = 0.5 um need about 1.5 V of Vsg at ss, 1.62 V, -40 C, which leaves the lvt pair in triode on every tap.
+     - blocking
+     - Loads and trim units from one pfet_01v8 unit at L = 0.15 um, gain about 1.25. The pair was widened to 24/0.5 um because 8/0.5 left the tail at 0.11 V on the lowest tap at slow.
+     - ``review-r1`` (slice_op). Lowest tap at slow: tail Vds - Vdsat 45 mV (the aim is 50 mV, still open), pair at least 304 mV, loads at least 275 mV, gain 1.21 to 1.39 over corners.
+   * - R2
+     - A transmission gate of 1.8 V devices is nearly off across the window at ss, 1.62 V, -40 C.
+     - blocking
+     - nfet_03v3_nvt 2/0.5 um pass devices, with the negative input behind matched devices.
+     - ``review-r2`` (switch_res). The vin path, two devices in series, measures at most 2.7, 2.7, 3.1, 4.8 and 1.5 kOhm at tt, slow, fast, slow_hot and fast_cold. The settling run of a 12.5 mV vin step has not been made.
+   * - R3, R12
+     - A 6-bit binary trim at a gain of 3 needs units beyond the model's length bins and picofarads on the preamplifier outputs.
+     - blocking
+     - Every weight is a count of one 0.42/0.15 um unit, each bit behind a switch of 0.84/0.15 um per unit.
+     - ``review-r3`` (slice_trim). At tt the range is -54.3 to +52.0 mV and monotonic, with steps of 1.60 to 1.80 mV, above the 1.2 mV aim. Slow and fast, the settling of a 32-code step and the planted 7.95-step offset have not been run.
+   * - R4
+     - The Vgs/R reference with pfet_01v8 needs about 1.9 V at ss, -40 C.
+     - blocking
+     - nfet_01v8_lvt and pfet_01v8_lvt in the reference.
+     - ``review-r4`` (bias_op, bias_start). Smallest Vds - Vdsat 185 mV at slow and 171 mV at fast, 0.23 V of supply headroom at slow, nbias 20.0, 20.0 and 18.6 uA at tt, slow and fast.
+   * - R5
+     - q moves 0.2 to 0.3 ns after the rising edge at ff, 1.98 V, 125 C, so sampling on that edge races the clock tree.
+     - margin
+     - The logic samples q on the falling edge of CLK. The flow constrains q from 0.2 ns to 3 ns after the rising edge.
+     - ``review-r5`` (clk_to_q). 0.19 to 0.26 ns at fast with 50 mV overdrive, 0.99 to 1.14 ns at slow with 1 mV.
+   * - R6
+     - Measured from the 90 % crossing, the start-up time on a 20 us ramp is negative.
+     - blocking
+     - startup_us is the last entry into the band after the crossing, 0 when inside from the crossing on, and a start from full supply with the loop held at zero current is added.
+     - ``review-r6``, the tests of meas/startup.py (already in band, overshoot and settle, never starting, late crossing, missing and garbled input).
+   * - R7
+     - Codes taken on the taps during the last search cycles are marked valid after cal falls.
+     - blocking
+     - cal_done rises four cycles after cal falls, and code is held at 0 until then.
+     - ``review-r7`` (logic bench): code checked against the model on every cycle with cal_done high, the first included. adc_ramp counts code faults from cal_done.
+   * - R8
+     - A hold bench with a +-4 mV window voids a passing slice whose offset moves by more.
+     - blocking
+     - Coarse +-10 mV and fine +-1 mV threshold search.
+     - ``review-r8``, slice_hold at tt with a 6 mV shift planted in the 125 C analyses only.
+   * - R9
+     - d_cosim restarts the logic at every analysis, so a search could overwrite the codes held from 27 C.
+     - blocking
+     - Codes loaded through trim_load, with no search. In ngspice 45 a co-simulated design cannot run a second analysis at all, so every step is its own ngspice run, and the bench checks the held code in each.
+     - ``review-r7`` (the trim_load case of the logic bench) and slice_hold, which prints the codes of all three temperatures.
+   * - R10, R14
+     - The -0.5 dBFS sine overdrives the sagged window, which leaves about 1 dB of SNDR margin.
+     - margin
+     - Budget from 24.0 dB with full scale at the sources.
+     - Not run: the model is not built yet.
+   * - R11
+     - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
+     - margin
+     - Staircase threshold search, ramp limited to the span of the transitions, few saved vectors.
+     - ``review-r11`` records the CPU time of one adc_ramp and one slice_hold run at tt.
+   * - R13
+     - A sign-only search leaves up to a full step.
+     - margin
+     - A half-step unit on outp. As first built it was always on and moved every threshold alike, so the search absorbed it. It is now off while cal is high and on in conversion.
+     - slice_cal at tt, 16 samples: residual -1.03 to +0.93 mV after the change, against -0.48 to +2.23 mV before it. ``review-r13`` runs slice_cal at fast.
+   * - R15
+     - The drift the trim does not carry is about 11 %, not 8 %.
+     - minor
+     - The split is to be reported from benches with planted threshold and width shifts.
+     - Not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - S1
+     - With vin at 0 V during calibration, an off native vin switch conducts from the tap into the positive input.
+     - blocking
+     - The vin path is a T-switch, two native devices in series with their midpoint tied to the tap while cal is high. The leakage then flows through the midpoint device, not through the positive input. slice_cal and adc_ramp calibrate with vin at 0 V.
+     - slice_op at fast: 0.16 uV between vin at 0 V and vin on the tap. The leakage into vin, 10 to 60 uA a slice, loads the ladder during calibration; adc_ramp measures its effect.
+   * - S2
+     - Going from code 31 to 32 exchanges the whole switched width in both banks, so that step carries about 2.5 mV of random error, and an offset inside the gap stays untrimmed.
+     - blocking for a few percent of slices
+     - Not built. A seventh, redundant bit of weight 8 would let the lower bits overlap the MSB.
+     - Listed in signoff/pending. The 16 samples of slice_cal at tt, whose codes run from 26 to 40, all pass.
+   * - S3
+     - Calibration can finish before the bias current settles after power-up.
+     - margin
+     - rst_n must stay low for at least 5 us after VDD reaches 90 % of its level. The datasheet states this.
+     - The whole-converter run with a VDD ramp is listed in signoff/pending.
+   * - S4
+     - The start-up figure passes a reference that never starts, since the band is centred on the final value.
+     - blocking
+     - The band is centred on the conducting current from a separate operating point, which must exceed 10 uA. The time is the last entry into the band, and a run that ends outside it fails.
+     - The tests of meas/startup.py include a reference at leakage. With the start-up device removed the bench reads 1000 us at tt and slow. At fast the reference starts on leakage alone.

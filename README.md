@@ -1,0 +1,86 @@
+# emendflash: 4-bit windowed flash ADC on SKY130
+
+emendflash is a 4-bit flash ADC for the error voltage of a digitally controlled buck converter. It converts at 100 MS/s over a window of 0.8 to 1.0 V around the 0.9 V set point, so one LSB is 12.5 mV. Fifteen comparator slices compare the input with the taps of a res_high_po ladder. An LSB is smaller than the raw offset of a small fast comparator, so at reset release every slice calibrates its own offset. Its input is switched to its own tap, and a 6-bit search sets the ratio of the two diode-connected loads of its preamplifier. The trim therefore acts inside the input pair's device law, and it scales with the pair's Id/gm over temperature.
+
+The analog blocks are transistor-level ngspice netlists on the sky130A kit. The calibration and encoding logic is synthesisable SystemVerilog for sky130_fd_sc_hd, co-simulated with the circuit through ngspice's d_cosim and Icarus Verilog.
+
+```
+ VREFP -[50R]- ladder ------ tap15 ... tap1 ------ VREFN -[50R]
+                  |             |          |
+ VIN -[50R]-------+---> slice15 ... slice1        (T-switch input, preamp, trim banks, latch)
+                                |          |  q[15:1]            trim[89:0], cal
+ CLK -[50R]-> clock buffer -----+          v                           ^
+                               logic: search of 15 trims, thermometer decode, code[3:0]
+ bias (Vgs/R reference) -> nbias -> 15 tail mirrors
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| ladder | analog/ladder.sp | 16 segments of 62.5 ohm, each eight res_high_po_5p73 units in parallel |
+| bias | analog/bias.sp | Vgs/R reference on nfet_01v8_lvt and pfet_01v8_lvt with a start-up branch, 20 uA into the nbias diode |
+| clock | analog/clock.sp | Four inverter stages driving the fifteen latch clocks |
+| preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, loads of 0.42/0.15 um pfet units |
+| trim_bank | analog/trim_bank.sp | Binary counts of the load unit, 1 to 32, each behind its own switch |
+| latch | analog/latch.sp | StrongARM with lvt inputs 10/0.5 um, NOR SR latch and output inverter |
+| slice | analog/slice.sp | nfet_03v3_nvt T-switch input, preamp, code and complement banks, half-step unit, latch |
+| adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
+| logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register (logic/README.md) |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | in | Input, 0.8 to 1.0 V window |
+| refp, refn | in | Window ends, 1.0 V and 0.8 V |
+| clk | in | 100 MHz clock; the latches decide while it is high |
+| rst_n | in | Asynchronous reset of the logic, active low |
+| trim_load, trim_in[89:0] | in | Codes to load at reset release in place of a search |
+| code[3:0] | out | Output code, two cycles after the sampling edge |
+| cal_done | out | High from the first code that comes from vin |
+| range_flag[14:0] | out | A slice's search ended at code 0 or 63 |
+| vdd, vss | supply | 1.8 V +-10 % |
+
+## Calibration
+
+Calibration starts at the release of rst_n and needs no input. vin may sit anywhere from 0 V to 1.1 V meanwhile, because the vin path is a T-switch whose midpoint is held on the tap while cal is high. cal rises at the third clock edge after release. Each of the six bits from the MSB is set on trial, held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 5 to 2, three for bit 1 and five for bit 0. cal falls at edge 23, and cal_done rises at edge 27 (0.27 us at 100 MHz). code[3:0] is held at 0 until then.
+
+rst_n must stay low for at least 5 us after VDD reaches 90 % of its level, so that the bias current has settled before the search. The bias start-up bench reads about 0.1 us at every corner, and the requirement is kept at 5 us to cover the specification's start-up limit.
+
+A search that ends at code 0 or 63 keeps that code and sets the slice's range_flag, since its offset is then beyond the trim range.
+
+## Using it
+
+The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Only a run of `signoff run signoff/adc.toml` whose last line is SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run signoff/adc.toml` |
+| `make review` | The runs behind the design review findings, with results in doc/review |
+| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
+
+CI runs `.ci/run`, which installs pytest and calls `make test`.
+
+## Verification
+
+| Bench | Kind | Figures |
+|---|---|---|
+| adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma |
+| slice_cal | command, meas/slice_search.py cal | residual_offset_mv: calibrate on the lowest tap with vin at 0 V and 0.35 mV rms noise on the decisions, then a coarse (+-10 mV, 0.5 mV) and a fine (+-1 mV, 0.05 mV) threshold search with the code loaded |
+| slice_hold | command, meas/slice_search.py hold | offset_drift_mv, offset_span_mv: calibrate at 27 C, then the threshold at 27 C, -40 C and 125 C with the 27 C code loaded |
+| slice_decide | deck | decision_ns at 1 mV overdrive |
+| slice_noise | deck | input_noise_uv, an estimate from .noise |
+| slice_trim | deck (review) | threshold at all 64 codes |
+| bias_start | deck, post script meas/startup.py | startup_us |
+| logic | command, Icarus | failures, unknown_outputs |
+| flow | command, OpenROAD | route_violations, setup_slack_ns, hold_slack_ns |
+
+The co-simulated logic can run only one analysis a process in ngspice 45, so every step of a slice search is its own ngspice run (doc/notes/bench-cosim-one-analysis.md).
+
+What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints. Design failures met so far and their fixes are in doc/notes, and the review findings in doc/design_review.rst.
