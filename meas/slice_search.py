@@ -166,6 +166,7 @@ def main(argv=None):
             code, flag, coarse = runner.calibrate()
             residual = (runner.held(code, coarse=coarse) - TAP_V) * 1e3
             print(f"code_found = {code}")
+            print(f"coarse_offset_mv = {(coarse - TAP_V) * 1e3:.4f}")
             print(f"range_flag = {int(flag)}")
             print(f"residual_signed_mv = {residual:.4f}")
             print(f"residual_offset_mv = {abs(residual):.4f}")
