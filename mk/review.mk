@@ -60,3 +60,7 @@ review-r11: all | $(REVIEW_OUT)
 review-r13: logic | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(SIGNOFF) sim $(CONFIG) slice_cal --corner fast $(RECORD)
+	rm -rf build/review-r13 && mkdir -p build/review-r13
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review-r13
+	cd build/review-r13 && patch -p1 < ../../tests/review/planted_offset.patch && $(MAKE) -s logic \
+	  && $(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 0 2>&1 | tee -a ../../$(REVIEW_OUT)/$@.txt
