@@ -33,6 +33,8 @@ rvin vin_src vin_pin 50
 .include $ROOT/benches/adc_ramp_logic.inc
 
 .csparam vddc = {vdd}
+.ic v(qsupply)=0
+.option klu
 .option interp
 .control
 set num_threads=1

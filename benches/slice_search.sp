@@ -62,6 +62,8 @@ abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_flag]
 .csparam stop_time = {(last_m + 1) * 10n + 6n}
 .csparam read_time = {(last_m + 1) * 10n + 5n}
 
+.option klu
+
 .control
 save v(q) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(range_flag)
 tran 1n $&stop_time
