@@ -10,24 +10,24 @@ rcharge qsupply 0 1e12
 
 * references through 50 ohm
 vrefp refp_src 0 1.0
-rrefp refp_src refp_pin 50
+rrefp refp_src refp 50
 vrefn refn_src 0 0.8
-rrefn refn_src refn_pin 50
+rrefn refn_src refn 50
 
 * clock at 100 MHz, rising edges at 10 ns multiples
 vclk clk_src 0 pulse(0 {vdd} -50p 100p 100p 4.9n 10n)
-rclk clk_src clk_pin 50
+rclk clk_src clk 50
 
 * reset released mid-cycle, so cal falls at 270 ns and cal_done rises at 310 ns
 vrst rst_n 0 pwl(0 0 45n 0 45.1n {vdd})
 vload trim_load 0 0
 
-* vin at 0 V through calibration, then 0.79 V + 1.25 mV a cycle from 275 ns, stepping at falling edges
+* vin at 0 V through calibration, then from 0.80 V up by 1.25 mV a cycle from 275 ns, stepping at falling edges
 vgate gate 0 pwl(0 0 275n 0 275.1n 1)
 vramp ramp 0 pwl(0 0 5n 0 5005n 500)
 vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = v(gate) * (0.79 + 1.25m * (v(ramp) - v(saw) - 27))
-rvin vin_src vin_pin 50
+bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 27))
+rvin vin_src vin 50
 
 .include $ROOT/analog/adc.sp
 .include $ROOT/benches/adc_ramp_logic.inc
@@ -38,11 +38,11 @@ rvin vin_src vin_pin 50
 .option interp
 .control
 set num_threads=1
-save v(vin_pin) v(refp_pin) v(refn_pin) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
-tran 2.5n 2080n
+save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
+tran 2.5n 1910n
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(vin_pin) v(refp_pin) v(refn_pin) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
+wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
 echo "vdd $&vddc" > ramp_params.txt
 echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt

@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-COLUMNS = ["v(vin_pin)", "v(refp_pin)", "v(refn_pin)", "v(rst_n)", "v(cal_done)",
+COLUMNS = ["v(vin)", "v(refp)", "v(refn)", "v(rst_n)", "v(cal_done)",
            "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(qsupply)"]
 PARAMS = ["vdd", "period_ns", "first_edge_ns", "latency_cycles"]
 
@@ -126,9 +126,9 @@ def figures(table, params):
             continue
         bits = [value_at(times, table[f"v(code{bit})"], read) > level for bit in range(4)]
         code = sum(1 << bit for bit, high in enumerate(bits) if high)
-        vin = value_at(times, table["v(vin_pin)"], edge - period / 4)
-        refp = value_at(times, table["v(refp_pin)"], edge - period / 4)
-        refn = value_at(times, table["v(refn_pin)"], edge - period / 4)
+        vin = value_at(times, table["v(vin)"], edge - period / 4)
+        refp = value_at(times, table["v(refp)"], edge - period / 4)
+        refn = value_at(times, table["v(refn)"], edge - period / 4)
         samples.append((vin, code, refp, refn))
     if len(samples) < 16:
         raise RampError(f"only {len(samples)} codes after cal_done")

@@ -13,7 +13,7 @@ PERIOD = 10e-9
 GRID = 2.5e-9
 LATENCY = 2
 STEP = 1.25e-3
-COLUMNS = ["v(vin_pin)", "v(refp_pin)", "v(refn_pin)", "v(rst_n)", "v(cal_done)",
+COLUMNS = ["v(vin)", "v(refp)", "v(refn)", "v(rst_n)", "v(cal_done)",
            "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(qsupply)"]
 
 
