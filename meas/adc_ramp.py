@@ -166,6 +166,9 @@ def figures(table, params):
         "transitions_v": transitions,
         "dnl": dnl,
         "codes": [code for _, code, _, _ in samples],
+        "vins": ramp,
+        "refp_v": sum(refp for _, _, refp, _ in samples) / len(samples),
+        "refn_v": sum(refn for _, _, _, refn in samples) / len(samples),
     }
 
 

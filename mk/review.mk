@@ -3,9 +3,9 @@ REVIEW_OUT := doc/review
 REVIEW_SIM = $(SIGNOFF) sim $(REVIEW)
 RECORD = 2>&1 | tee -a $(REVIEW_OUT)/$@.txt
 
-.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13
+.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3
 
-review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -64,3 +64,14 @@ review-r13: logic | $(REVIEW_OUT)
 	git ls-files | tar -cf - -T - | tar -xf - -C build/review-r13
 	cd build/review-r13 && patch -p1 < ../../tests/review/planted_offset.patch && $(MAKE) -s logic \
 	  && $(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 0 2>&1 | tee -a ../../$(REVIEW_OUT)/$@.txt
+
+# power-up: VDD ramps in 1 us, rst_n leaves reset 5 us after VDD reaches 90 %, then calibrate and convert
+review-s3: all | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(REVIEW_SIM) adc_vdd_ramp --corner tt $(RECORD)
+
+# the trim step at the MSB, where both banks exchange their whole switched width, under mismatch
+review-s2: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(REVIEW_SIM) slice_msb_step --corner tt $(RECORD)
+	$(REVIEW_SIM) slice_msb_step --corner tt --samples 16 --seed 1 $(RECORD)
