@@ -5,6 +5,10 @@ CONFIG := signoff/adc.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
+# one whole-converter run holds up to 4.9 GB, because ngspice keeps a copy of the kit's model
+# bins for every device instance, so the parallel runs are limited by memory as well as by cores
+CORES ?= $(shell awk -v cpus=$$(nproc) '/^MemTotal/ { n = int($$2 / 5500000); if (n > cpus) n = cpus; if (n < 1) n = 1; print n }' /proc/meminfo)
+
 include mk/logic.mk
 
 .PHONY: all netlist sim test unit pending signoff clean
@@ -25,7 +29,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(CORES) $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending

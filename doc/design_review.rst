@@ -31,7 +31,7 @@ First review
      - A 6-bit binary trim at a gain of 3 needs units beyond the model's length bins and picofarads on the preamplifier outputs.
      - blocking
      - Every weight is a count of one 0.42/0.15 um unit, each bit behind a switch of 0.84/0.15 um per unit.
-     - ``review-r3`` (slice_trim). At tt the range is -54.3 to +52.0 mV and monotonic, with steps of 1.60 to 1.80 mV, above the 1.2 mV aim. Slow and fast, the settling of a 32-code step and the planted 7.95-step offset have not been run.
+     - ``review-r3`` (slice_trim, nominal devices). The trim is monotonic at every corner. The range is -54.3 to +52.0 mV at tt, -44.9 to +43.7 mV at slow and -58.6 to +54.9 mV at fast, with steps of 1.60 to 1.80, 1.30 to 1.55 and 1.58 to 2.10 mV, above the 1.2 mV aim (listed). The planted 7.95-step offset is in ``review-r13``. The settling of a 32-code step has not been run.
    * - R4
      - The Vgs/R reference with pfet_01v8 needs about 1.9 V at ss, -40 C.
      - blocking
@@ -56,7 +56,7 @@ First review
      - A hold bench with a +-4 mV window voids a passing slice whose offset moves by more.
      - blocking
      - Coarse +-10 mV and fine +-1 mV threshold search.
-     - ``review-r8``, slice_hold at tt with a 6 mV shift planted in the 125 C analyses only.
+     - ``review-r8``, slice_hold at tt with a 6 mV shift planted in the 125 C analyses only. The bench reads -0.33 mV at 27 C and 5.58 mV at 125 C, an offset_drift of 5.9 mV, so the row would fail as it should. Without the plant the same slice reads 0.25 mV.
    * - R9
      - d_cosim restarts the logic at every analysis, so a search could overwrite the codes held from 27 C.
      - blocking
@@ -71,12 +71,12 @@ First review
      - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
      - margin
      - Staircase threshold search, ramp limited to the span of the transitions, few saved vectors.
-     - ``review-r11`` records the CPU time of one adc_ramp and one slice_hold run at tt.
+     - ``review-r11``: one adc_ramp run at tt takes 1681 s of analysis and about 6.5 minutes more to read the netlist, and needs up to 4.9 GB (doc/notes/adc-ramp-memory.md). One slice_hold run takes 109 s of CPU over its six ngspice runs. The twelve adc_ramp runs therefore set the length of the sign-off run, four at a time on a 24 GB machine.
    * - R13
      - A sign-only search leaves up to a full step.
      - margin
      - A half-step unit on outp. As first built it was always on and moved every threshold alike, so the search absorbed it. It is now off while cal is high and on in conversion.
-     - slice_cal at tt, 16 samples: residual -1.03 to +0.93 mV after the change, against -0.48 to +2.23 mV before it. ``review-r13`` runs slice_cal at fast.
+     - slice_cal at tt, 16 samples: residual 0.03 to 1.03 mV after the change, against -0.48 to +2.23 mV (signed) before it. ``review-r13``: slice_cal at fast, 16 samples, 0.08 to 1.88 mV, and at tt with 13.5 mV (7.95 steps) planted in series with the positive input, code 23 in place of 31 and 0.53 mV left.
    * - R15
      - The drift the trim does not carry is about 11 %, not 8 %.
      - minor
@@ -104,12 +104,12 @@ Second review
      - Going from code 31 to 32 exchanges the whole switched width in both banks, so that step carries about 2.5 mV of random error, and an offset inside the gap stays untrimmed.
      - blocking for a few percent of slices
      - Not built. A seventh, redundant bit of weight 8 would let the lower bits overlap the MSB.
-     - Listed in signoff/pending. The 16 samples of slice_cal at tt, whose codes run from 26 to 40, all pass.
+     - ``review-s2`` (slice_msb_step, tt, 16 samples): the step from code 31 to 32 runs from -0.78 to +3.53 mV (sigma 1.32 mV) against 1.08 to 1.93 mV (sigma 0.25 mV) for the step below it. Its error has a sigma of 1.38 mV, so the case holds, and two samples of 16 are not monotonic at the MSB. Listed in signoff/pending. The 16 samples of slice_cal at each corner all pass.
    * - S3
      - Calibration can finish before the bias current settles after power-up.
      - margin
      - rst_n must stay low for at least 5 us after VDD reaches 90 % of its level. The datasheet states this.
-     - The whole-converter run with a VDD ramp is listed in signoff/pending.
+     - ``review-s3`` (adc_vdd_ramp, tt) ramps VDD in 1 us and releases rst_n 5 us after it reaches 90 %. Its one run was stopped by the out-of-memory killer, so it has no figure yet and stays listed in signoff/pending. bias_start reads at most 0.1 us at every corner.
    * - S4
      - The start-up figure passes a reference that never starts, since the band is centred on the final value.
      - blocking

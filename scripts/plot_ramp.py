@@ -36,6 +36,7 @@ def main(argv):
     left.step(vin, ideal, where="post", linestyle="--", label="ideal, from the pin voltages")
     left.set_xlabel("vin (mV)")
     left.set_ylabel("code")
+    left.set_yticks(range(0, 16, 3))
     left.legend(fontsize=8)
     left.grid(alpha=0.3)
     right.bar(range(1, 15), result["dnl"])

@@ -79,7 +79,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`.
 | slice_trim | deck (review) | threshold at all 64 codes |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | logic | command, Icarus | failures, unknown_outputs |
-| flow | command, OpenROAD | route_violations, setup_slack_ns, hold_slack_ns |
+| flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
 
 The co-simulated logic can run only one analysis a process in ngspice 45, so every step of a slice search is its own ngspice run (doc/notes/bench-cosim-one-analysis.md).
 
