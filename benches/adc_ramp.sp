@@ -47,6 +47,14 @@ echo "vdd $&vddc" > ramp_params.txt
 echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt
 echo "latency_cycles 2" >> ramp_params.txt
-rusage time
+rusage totalcputime > cpu.txt
+fopen cpu_file cpu.txt r
+fread cpu_line $cpu_file cpu_length
+fclose $cpu_file
+strstr cpu_at "$cpu_line" "="
+let cpu_from = $cpu_at + 1
+strslice cpu_text "$cpu_line" $&cpu_from 20
+let cpu_s = $cpu_text
+echo "cpu_s = $&cpu_s"
 .endc
 .end
