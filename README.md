@@ -32,27 +32,9 @@ RESULTS_TABLE
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register (logic/README.md) |
 
-## Pins
+## Pins and calibration
 
-| Pin | Direction | Function |
-|---|---|---|
-| vin | in | Input, 0.8 to 1.0 V window |
-| refp, refn | in | Window ends, 1.0 V and 0.8 V |
-| clk | in | 100 MHz clock; the latches decide while it is high |
-| rst_n | in | Asynchronous reset of the logic, active low |
-| trim_load, trim_in[89:0] | in | Codes to load at reset release in place of a search |
-| code[3:0] | out | Output code, two cycles after the sampling edge |
-| cal_done | out | High from the first code that comes from vin |
-| range_flag[14:0] | out | A slice's search ended at code 0 or 63 |
-| vdd, vss | supply | 1.8 V +-10 % |
-
-## Calibration
-
-Calibration starts at the release of rst_n and needs no input. vin may sit anywhere from 0 V to 1.1 V meanwhile, because the vin path is a T-switch whose midpoint is held on the tap while cal is high. cal rises at the third clock edge after release. Each of the six bits from the MSB is set on trial, held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 5 to 2, three for bit 1 and five for bit 0. cal falls at edge 23, and cal_done rises at edge 27 (0.27 us at 100 MHz). code[3:0] is held at 0 until then.
-
-rst_n must stay low for at least 5 us after VDD reaches 90 % of its level, so that the bias current has settled before the search. The bias start-up bench reads about 0.1 us at every corner, and the requirement is kept at 5 us to cover the specification's start-up limit.
-
-A search that ends at code 0 or 63 keeps that code and sets the slice's range_flag, since its offset is then beyond the trim range.
+The pins, the conversion timing, the calibration sequence and the power-up rule are given in the datasheet, doc/datasheet.md.
 
 ## Using it
 
