@@ -71,7 +71,7 @@ First review
      - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
      - margin
      - Staircase threshold search, ramp limited to the span of the transitions, few saved vectors.
-     - ``review-r11``: one adc_ramp run at tt takes 1681 s of analysis and about 6.5 minutes more to read the netlist, and needs up to 4.9 GB (doc/notes/adc-ramp-memory.md). One slice_hold run takes 109 s of CPU over its six ngspice runs. The twelve adc_ramp runs therefore set the length of the sign-off run, four at a time on a 24 GB machine.
+     - ``review-r11``: one adc_ramp run at tt takes 1681 s of analysis and about 6.5 minutes more to read the netlist, and needs up to 4.9 GB (doc/notes/adc-ramp-memory.md). One slice_hold run takes 109 s of CPU over its six ngspice runs. The twelve adc_ramp runs therefore set the length of the sign-off run, four at a time on a 24 GB machine. The whole CI on a clean clone took 7336 s (2 h 2 min) on 8 cores, with five mismatch samples cut short at their 30 minute time-out, against the 30 minute aim.
    * - R13
      - A sign-only search leaves up to a full step.
      - margin

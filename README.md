@@ -16,7 +16,44 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from `signoff run -j 4 signoff/adc.toml` in the CI run of commit d48d5a8 on a clean clone (2 h 2 min wall on 8 cores). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | at most 0 |  |  |  |  |  | not measured |
+| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 1.875 | mV | fast sample 5 | 0.025 | 1.875 | met on the schematic |
+| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 4.35 | mV | tt sample 6 | 0.4 | 4.35 | met on the schematic |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 |  | LSB |  |  |  | not measured |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 1 |  | us |  |  |  | not measured |
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 1.1398 | ns | slow temp=-40 | 0.59102 | 1.1398 | met on the schematic |
+| supply current at 100 MS/s (transistors) | at most 2.5 | 1.533 | mA | tt | 1.533 | 1.533 | met on the schematic |
+| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | at least 23 |  | dB |  |  |  | not measured |
+| model transition levels against the transistors at the same trim codes | at most 0.25 |  | LSB |  |  |  | not measured |
+| bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | at most 5 | 0.09643 | us | slow ramp_us=0.1 | 0.07576 | 0.09643 | met on the schematic |
+| self-checking logic bench around the model (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | at least 0 | 0.721 | ns | tt | 0.721 | 0.721 | met |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
+| comparator input-referred noise, an estimate from .noise | no limit | 390.32 | uV | tt | 337.03 | 452.29 | measured on the schematic (stretch) |
+| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 6.05 | mV | tt sample 6 | 0.5 | 6.05 | missed on the schematic (stretch) |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 |  | us |  |  |  | not measured (stretch) |
+
+Three rows were not measured in that run. The co-simulated logic printed time reversal errors in the adc_ramp runs at slow and fast and in eight of the nine mismatch samples (doc/notes/bench-cosim-time-reversal.md), and signoff takes no figure from a run whose log holds an error. Five of those samples (slow 2 and 3, fast 1 to 3) also stopped at the bench's time-out of 30 minutes, since raised to 60, and left no waveform. Read outside signoff by meas/adc_ramp.py from the same runs, the figures below are not signed off, and the three rows stay in signoff/pending.
+
+| Run | code_faults | dnl_lsb | cal_time_us | supply_ma |
+|---|---|---|---|---|
+| slow | 0 | 0.094 | 0.265 | 1.422 |
+| fast | 0 | 0.000 | 0.265 | 1.644 |
+| tt sample 1 | 0 | 0.234 | 0.265 | 1.471 |
+| tt sample 2 | 0 | 0.222 | 0.265 | 1.545 |
+| tt sample 3 | 0 | 0.203 | 0.265 | 1.511 |
+| slow sample 1 | 0 | 0.132 | 0.265 | 1.349 |
+
+tt sample 3 logged no time reversal, but the row takes no figure while its other runs are void.
+
+The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power at its default switching activity (make flow), on top of the supply current above. The transfer and DNL of the nominal tt run are plotted in doc/plots/adc_ramp_tt.png.
 
 ## Blocks
 
@@ -47,18 +84,20 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`.
+CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one core for every 5.5 GB of memory, because a whole-converter run needs up to 4.9 GB (doc/notes/adc-ramp-memory.md).
 
 ## Verification
 
 | Bench | Kind | Figures |
 |---|---|---|
-| adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma |
+| adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma, cpu_s |
 | slice_cal | command, meas/slice_search.py cal | residual_offset_mv: calibrate on the lowest tap with vin at 0 V and 0.35 mV rms noise on the decisions, then a coarse (+-10 mV, 0.5 mV) and a fine (+-1 mV, 0.05 mV) threshold search with the code loaded |
 | slice_hold | command, meas/slice_search.py hold | offset_drift_mv, offset_span_mv: calibrate at 27 C, then the threshold at 27 C, -40 C and 125 C with the 27 C code loaded |
 | slice_decide | deck | decision_ns at 1 mV overdrive |
 | slice_noise | deck | input_noise_uv, an estimate from .noise |
 | slice_trim | deck (review) | threshold at all 64 codes |
+| slice_msb_step | deck (review) | the trim steps from code 30 to 32, under mismatch |
+| adc_vdd_ramp | deck (review), post script meas/adc_ramp.py | adc_ramp after a 1 us VDD ramp and reset held 5 us |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | logic | command, Icarus | failures, unknown_outputs |
 | flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |

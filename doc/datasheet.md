@@ -35,3 +35,7 @@ A search that ends at code 0 or 63 keeps that code and sets the slice's range_fl
 
 rst_n must be held low for at least 5 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.1 us on the schematic (bias_start at tt, slow and fast, fast and slow VDD ramps), and the rule keeps the specification's 5 us start-up limit as its margin.
 
+
+## Electrical characteristics
+
+The figures of the last sign-off run, with the run that made them, are in the results table of the README. Every transistor figure there is from the schematic.
