@@ -1,5 +1,15 @@
 # Time reversal messages of the co-simulated logic
 
-At the slow and fast corners the adc_ramp log holds "XSPICE time is behind vtime" and "time reversal ... in Icarus Shim VPI" messages, 6 at slow and 60 at fast in the sign-off run, none at tt. Each one falls 15 to 25 ps after a rising clock edge at which the logic changes a trim bit or cal. The analog solver rejects a step after the logic has already been advanced to its end and retries about 10 ps earlier, and the Icarus interface cannot move the logic back.
+At the slow and fast corners the adc_ramp log holds "XSPICE time is behind vtime" and "time reversal ... in Icarus Shim VPI" messages in the sign-off run: none in the nominal tt run, 6 at slow, 60 at fast, 0 to 4 in the tt and slow mismatch samples and 45 to 51 in the fast ones. Each one falls 15 to 25 ps after a rising clock edge at which the logic changes a trim bit or cal. The analog solver rejects a step after the logic has already been advanced to its end and retries about 10 ps earlier, and the Icarus interface cannot move the logic back.
 
-The logic's outputs change only on clock edges and reach the bridges 10 ps later, so a retry inside that window leaves the same trim and cal levels on the analog side. The codes of those runs match the ideal transfer of the measured pin voltages with no code fault, which is consistent with no lost event. The messages are not suppressed. signoff takes no figure from a run whose ngspice log holds an error, so function_corners and cal_time at slow and fast, and dnl in eight of its nine samples, are not measured, and the three rows stay in signoff/pending. The fix has to remove the step rejections that follow a logic event, or move the logic's output events away from them; a d_cosim delay of 1 ns in place of 10 ps, a clock-to-output time nearer that of the logic's flops and trim-line buffers, gave no time reversal in the first 400 ns of the fast run, where the 10 ps delay gives eight. The bench still has the 10 ps delay, because the whole set of adc_ramp runs has not been made with the change.
+The logic's outputs change only on clock edges and reach the bridges 10 ps later, so a retry inside that window leaves the same trim and cal levels on the analog side. The codes of those runs match the ideal transfer of the measured pin voltages with no code fault, which is consistent with no lost event. The messages are not suppressed. signoff takes no figure from a run whose ngspice log holds an error, so function_corners and cal_time at slow and fast, and dnl in eight of its nine samples, are not measured, and the three rows stay in signoff/pending. The fix has to remove the step rejections that follow a logic event, or move the logic's output events away from them; a d_cosim delay of 1 ns in place of 10 ps, a clock-to-output time nearer that of the logic's flops and trim-line buffers, gave no time reversal in the first 400 ns of the fast run, where the 10 ps delay gives eight.
+
+The whole adc_ramp run was then made with the 1 ns delay (`signoff sim signoff/adc.toml adc_ramp`, schematic) in a separate working copy, with only the delay in scripts/gen_adc.py and the regenerated benches/adc_ramp_logic.inc changed:
+
+| Run | Time reversals, 10 ps | Time reversals, 1 ns | code_faults, 1 ns | dnl_lsb, 1 ns |
+|---|---|---|---|---|
+| slow | 6 | 0 | 0 | 0.094 |
+| fast | 60 | 0 | 0 | 0.000 |
+| fast sample 1 | 51 | 0 | 0 | 0.111 |
+
+The bench keeps the 10 ps delay until the tt samples, slow samples and the other fast samples have been run with the change too. Once they are clean, function_corners, dnl and cal_time leave signoff/pending in the same commit, since signoff fails a pending row under which nothing fails.
