@@ -40,7 +40,7 @@ The table is signoff's spec/table.md from `signoff run -j 4 signoff/adc.toml` in
 | residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 6.05 | mV | tt sample 6 | 0.5 | 6.05 | missed on the schematic (stretch) |
 | calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 |  | us |  |  |  | not measured (stretch) |
 
-Three rows were not measured in that run. The co-simulated logic printed time reversal errors in the adc_ramp runs at slow and fast and in eight of the nine mismatch samples (doc/notes/bench-cosim-time-reversal.md), and signoff takes no figure from a run whose log holds an error. Five of those samples (slow 2 and 3, fast 1 to 3) also stopped at the bench's time-out of 30 minutes, since raised to 60, and left no waveform. Read outside signoff by meas/adc_ramp.py from the same runs, the figures below are not signed off, and the three rows stay in signoff/pending.
+Three rows were not measured in that run. The co-simulated logic printed time reversal errors in the adc_ramp runs at slow and fast and in eight of the nine mismatch samples (doc/notes/bench-cosim-time-reversal.md), and signoff takes no figure from a run whose log holds an error. Five of those samples (slow 2 and 3, fast 1 to 3) also stopped at the bench's time-out of 30 minutes, since raised to 90, and left no waveform. Read outside signoff by meas/adc_ramp.py from the same runs, the figures below are not signed off, and the three rows stay in signoff/pending.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma |
 |---|---|---|---|---|
