@@ -5,9 +5,9 @@ CONFIG := signoff/adc.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
-# one whole-converter run holds up to 4.9 GB, because ngspice keeps a copy of the kit's model
-# bins for every device instance, so the parallel runs are limited by memory as well as by cores
-CORES ?= $(shell awk -v cpus=$$(nproc) '/^MemTotal/ { n = int($$2 / 5500000); if (n > cpus) n = cpus; if (n < 1) n = 1; print n }' /proc/meminfo)
+# one whole-converter run holds up to 0.94 GB; signoff gets one job per core, and per 1.5 GB of memory
+# on a smaller machine
+CORES ?= $(shell awk -v cpus=$$(nproc) '/^MemTotal/ { n = int($$2 / 1500000); if (n > cpus) n = cpus; if (n < 1) n = 1; print n }' /proc/meminfo)
 
 include mk/logic.mk
 

@@ -53,8 +53,8 @@ foreach level 0.8125 0.9875
   reset
   op
   let pair_margin = abs(@m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let tail_margin = @m.xdut.xpre.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xt1.msky130_fd_pr__nfet_01v8[vdsat]
-  let load_margin = abs(@m.xdut.xpre.xlp_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xlp_1.msky130_fd_pr__pfet_01v8[vdsat])
+  let tail_margin = @m.xdut.xpre.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpre.xt.msky130_fd_pr__nfet_01v8[vdsat]
+  let load_margin = abs(@m.xdut.xpre.xlp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xlp.msky130_fd_pr__pfet_01v8[vdsat])
   let pair_mv = 1000 * pair_margin
   let tail_mv = 1000 * tail_margin
   let load_mv = 1000 * load_margin

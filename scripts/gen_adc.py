@@ -62,7 +62,9 @@ def bench_logic():
     lines += [
         ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
-        '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic_cosim_15.vvp"] delay=10p',
+        # 1 ns, near the clock-to-output time of the flops and trim-line buffers; at 10 ps the analog
+        # solver rejected steps after the logic had moved on and the logic logged time reversals
+        '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic_cosim_15.vvp"] delay=1n',
     ]
     return "\n".join(lines) + "\n"
 
