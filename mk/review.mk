@@ -3,9 +3,9 @@ REVIEW_OUT := doc/review
 REVIEW_SIM = $(SIGNOFF) sim $(REVIEW)
 RECORD = 2>&1 | tee -a $(REVIEW_OUT)/$@.txt
 
-.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3
+.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units
 
-review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -75,3 +75,9 @@ review-s2: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(REVIEW_SIM) slice_msb_step --corner tt $(RECORD)
 	$(REVIEW_SIM) slice_msb_step --corner tt --samples 16 --seed 1 $(RECORD)
+
+# a trim bit as one instance with m and mult against the same number of separate units
+review-units: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in tt slow fast; do $(REVIEW_SIM) unit_merge --corner $$corner $(RECORD); done
+	$(REVIEW_SIM) unit_merge --corner tt --samples 16 --seed 1 $(RECORD)

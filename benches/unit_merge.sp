@@ -1,0 +1,46 @@
+unit_merge: a trim bit of 32 separate load units against one instance with m=32 and mult=32
+
+* eight separate units; four copies make 32 units with 32 threshold draws
+.subckt eight_units d vdd
+xu1 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu2 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu4 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu5 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu6 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu7 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu8 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends eight_units
+
+* supply
+vsup vdd 0 {vdd}
+
+* each form diode-connected with 0.9 V across it, near the bias of a trim unit at tt
+vsep vdd sep 0.9
+xa sep vdd eight_units
+xb sep vdd eight_units
+xc sep vdd eight_units
+xd sep vdd eight_units
+vmrg vdd mrg 0.9
+xm mrg mrg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.control
+op
+let separate_ua = -i(vsep) * 1e6
+let merged_ua = -i(vmrg) * 1e6
+let merged_error_pct = 100 * (merged_ua - separate_ua) / separate_ua
+echo "separate_ua = $&separate_ua"
+echo "merged_ua = $&merged_ua"
+echo "merged_error_pct = $&merged_error_pct"
+
+rusage totalcputime > cpu.txt
+fopen cpu_file cpu.txt r
+fread cpu_line $cpu_file cpu_length
+fclose $cpu_file
+strstr cpu_at "$cpu_line" "="
+let cpu_from = $cpu_at + 1
+strslice cpu_text "$cpu_line" $&cpu_from 20
+let cpu_s = $cpu_text
+echo "cpu_s = $&cpu_s"
+.endc
+.end

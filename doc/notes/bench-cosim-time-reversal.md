@@ -12,4 +12,4 @@ The whole adc_ramp run was then made with the 1 ns delay (`signoff sim signoff/a
 | fast | 60 | 0 | 0 | 0.000 |
 | fast sample 1 | 51 | 0 | 0 | 0.111 |
 
-The bench keeps the 10 ps delay until the tt samples, slow samples and the other fast samples have been run with the change too. Once they are clean, function_corners, dnl and cal_time leave signoff/pending in the same commit, since signoff fails a pending row under which nothing fails.
+Fix: the d_cosim model of benches/adc_ramp_logic.inc now has delay=1n (scripts/gen_adc.py). The same commit merged the trim units (doc/notes/adc-ramp-memory.md), so the twelve adc_ramp runs of the next sign-off run used both changes; their time reversal count is given in the results of the README.
