@@ -12,9 +12,9 @@ xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16
 * fixed load on outp
 * 57 units with the 31.5 of a mid-code bank set a step of about 1.1 % of the load
 xsp sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=47.88 l=0.15 ad=13.885 as=13.885 pd=96.34 ps=96.34
-xlp outp outp sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=57 mult=57 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp outp outp sp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=57 mult=57 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * fixed load on outn
 xsn sn vss vdd vdd sky130_fd_pr__pfet_01v8 w=47.88 l=0.15 ad=13.885 as=13.885 pd=96.34 ps=96.34
-xln outn outn sn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=57 mult=57 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln outn outn sn vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=57 mult=57 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends preamp

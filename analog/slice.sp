@@ -38,7 +38,7 @@ xbankn outn t0 t1 t2 t3 t4 t5 vdd trim_bank
 * half step on outp, in conversion only
 * the search then stops half a step above its crossing, so the code it keeps sits within half a step of the tap
 xhs hs cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhu outp outp hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhu outp outp hs vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * wire across the trim banks
 cwire_outp outp vss 4f

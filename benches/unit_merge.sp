@@ -2,14 +2,14 @@ unit_merge: a trim bit of 32 separate load units against one instance with m=32 
 
 * eight separate units; four copies make 32 units with 32 threshold draws
 .subckt eight_units d vdd
-xu1 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu2 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu4 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu5 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu6 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu7 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu8 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu1 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu2 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu4 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu5 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu6 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu7 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xu8 d d vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends eight_units
 
 * supply
@@ -22,7 +22,7 @@ xb sep vdd eight_units
 xc sep vdd eight_units
 xd sep vdd eight_units
 vmrg vdd mrg 0.9
-xm mrg mrg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm mrg mrg vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=32 mult=32 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 .control
 op
