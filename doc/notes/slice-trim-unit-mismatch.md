@@ -2,7 +2,7 @@
 
 Once each trim bit became one instance with m and mult (doc/notes/adc-ramp-memory.md), the sign-off run of that commit (`signoff run -j 8 signoff/adc.toml` on a clean clone, schematic) missed residual_offset at tt: sample 2 ended at code 39 with 3.025 mV left and sample 11 at code 31 with 2.525 mV, against 2.5 mV. Slow and fast held (at most 1.925 and 1.275 mV). The merged bits are not the cause: 256 samples of benches/unit_merge.sp give the same current sigma for 32 separate units and for one merged instance (3.50 and 3.51 uA). Fewer draws per slice give other draws, and these draws found the gaps at the 31 to 32 and 39 to 40 steps that the second review of the plan predicted (S2 in doc/design_review.rst).
 
-Cause: the load units run at about 0.5 uA each, near weak inversion, so a unit's current spreads by its threshold sigma over n Ut, and a step that exchanges 8 or 32 units carries an error of the same order as the 1.6 mV step.
+Cause: the load units run at about 0.45 uA each (an estimate, not a simulated figure: the tail's eight units at the reference's 10 uA a unit, 40 uA a side over about 89 conducting units), near weak inversion, so a unit's current spreads by its threshold sigma over n Ut, and a step that exchanges 8 or 32 units carries an error of the same order as the 1.6 mV step.
 
 Three unit shapes were run against slice_cal (16 samples a corner) and slice_decide at slow, with the loads, the trim units and the half-step unit changed together:
 
