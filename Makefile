@@ -1,4 +1,6 @@
 SHELL := /bin/bash
+# a recipe that pipes a run into its record fails with the run
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml

@@ -5,9 +5,10 @@
 .subckt trim_bank out b0 b1 b2 b3 b4 b5 vdd
 * a bit of n units is one instance with m=n, which repeats the unit, and mult=n, which the kit divides
 * its threshold draw by sqrt(n), as for n separate units, whose first-order sum it is
-* units 0.6/0.21, the preamp load unit: twice the area of 0.42/0.15 at the same w/l cuts the step error
-* by 1.4, which the residual offset needs at tt; 0.84/0.30 and 0.42/0.30 load outp and outn so that a
-* decision at slow takes over 4 ns; series stacks of short units carry 0.1 to 0.5 of a unit, not a half
+* units 0.6/0.21, the preamp load unit: twice the area of 0.42/0.15 at the same w/l, which the residual
+* offset needs at tt (MSB step sigma 1.10 mV in place of 1.32 mV); 0.84/0.30 and 0.42/0.30 load outp and
+* outn so that a decision at slow takes over 4 ns; series stacks of short units carry 0.1 to 0.5 of a
+* unit, not a half
 * switches 0.84/0.15 per unit drop about 1 mV; long switches degenerate the units but leave a slow tail
 
 * b5, 32 units

@@ -20,8 +20,8 @@ First review
    * - R1
      - pfet_01v8 loads at L = 0.5 um need about 1.5 V of Vsg at ss, 1.62 V, -40 C, which leaves the lvt pair in triode on every tap.
      - blocking
-     - Loads and trim units from one pfet_01v8 unit at L = 0.15 um, gain about 1.25. The pair was widened to 24/0.5 um because 8/0.5 left the tail at 0.11 V on the lowest tap at slow.
-     - ``review-r1`` (slice_op). Lowest tap at slow: tail Vds - Vdsat 45 mV (the aim is 50 mV, still open), pair at least 304 mV, loads at least 275 mV, gain 1.21 to 1.39 over corners.
+     - Loads and trim units from one pfet_01v8 unit at short L (0.15 um at first, now 0.6/0.21 um, doc/notes/slice-trim-unit-mismatch.md), gain about 1.25. The pair was widened to 24/0.5 um because 8/0.5 left the tail at 0.11 V on the lowest tap at slow.
+     - ``review-r1`` (slice_op). With the 0.6/0.21 um units, lowest tap at slow: tail Vds - Vdsat 44 mV (the aim is 50 mV, still open), pair at least 385 mV, loads at least 500 mV; on both taps at slow the pair keeps at least 231 mV. Gain 1.29 at tt and 1.25 to 1.39 at slow.
    * - R2
      - A transmission gate of 1.8 V devices is nearly off across the window at ss, 1.62 V, -40 C.
      - blocking
@@ -41,7 +41,7 @@ First review
      - q moves 0.2 to 0.3 ns after the rising edge at ff, 1.98 V, 125 C, so sampling on that edge races the clock tree.
      - margin
      - The logic samples q on the falling edge of CLK. The flow constrains q from 0.2 ns to 3 ns after the rising edge.
-     - ``review-r5`` (clk_to_q). 0.19 to 0.26 ns at fast with 50 mV overdrive, 0.99 to 1.14 ns at slow with 1 mV.
+     - ``review-r5`` (clk_to_q). 0.19 to 0.26 ns at fast with 50 mV overdrive, 1.00 to 2.30 ns at slow with 1 mV (0.99 to 1.14 ns with the 0.42/0.15 um load unit).
    * - R6
      - Measured from the 90 % crossing, the start-up time on a 20 us ramp is negative.
      - blocking
@@ -56,7 +56,7 @@ First review
      - A hold bench with a +-4 mV window voids a passing slice whose offset moves by more.
      - blocking
      - Coarse +-10 mV and fine +-1 mV threshold search.
-     - ``review-r8``, slice_hold at tt with a 6 mV shift planted in the 125 C analyses only. The bench reads -0.33 mV at 27 C and 5.58 mV at 125 C, an offset_drift of 5.9 mV, so the row would fail as it should. Without the plant the same slice reads 0.25 mV.
+     - ``review-r8``, slice_hold at tt with a 6 mV shift planted in the 125 C analyses only. The bench reads -0.225 mV at 27 C and 5.675 mV at 125 C, an offset_drift of 5.9 mV, so the row would fail as it should. Without the plant the same slice reads 0.25 mV (slice_hold in ``review-r11``).
    * - R9
      - d_cosim restarts the logic at every analysis, so a search could overwrite the codes held from 27 C.
      - blocking
@@ -76,7 +76,7 @@ First review
      - A sign-only search leaves up to a full step.
      - margin
      - A half-step unit on outp. As first built it was always on and moved every threshold alike, so the search absorbed it. It is now off while cal is high and on in conversion.
-     - slice_cal at tt, 16 samples: residual 0.03 to 1.03 mV after the change, against -0.48 to +2.23 mV (signed) before it. ``review-r13``: slice_cal at fast, 16 samples, 0.08 to 1.88 mV, and at tt with 13.5 mV (7.95 steps) planted in series with the positive input, code 23 in place of 31 and 0.53 mV left.
+     - slice_cal at tt, 16 samples, with the 0.42/0.15 um unit of that time: residual 0.03 to 1.03 mV after the change, against -0.48 to +2.23 mV (signed) before it. ``review-r13`` with the 0.6/0.21 um unit: slice_cal at fast, 16 samples, 0.025 to 1.225 mV, and at tt with 13.5 mV (about nine steps) planted in series with the positive input, code 22 in place of the unplanted 31 (slice_hold in ``review-r11``) and 0.375 mV left.
    * - R15
      - The drift the trim does not carry is about 11 %, not 8 %.
      - minor
@@ -104,7 +104,7 @@ Second review
      - Going from code 31 to 32 exchanges the whole switched width in both banks, so that step carries about 2.5 mV of random error, and an offset inside the gap stays untrimmed.
      - blocking for a few percent of slices
      - Not built. A seventh, redundant bit of weight 8 would let the lower bits overlap the MSB.
-     - ``review-s2`` (slice_msb_step, tt, 16 samples): the step from code 31 to 32 runs from -0.78 to +3.53 mV (sigma 1.32 mV) against 1.08 to 1.93 mV (sigma 0.25 mV) for the step below it. Its error has a sigma of 1.38 mV, so the case holds, and two samples of 16 are not monotonic at the MSB. Listed in signoff/pending. The 16 samples of slice_cal at each corner all pass.
+     - ``review-s2`` (slice_msb_step, tt, 16 samples): with the 0.42/0.15 um unit the step from code 31 to 32 ran from -0.78 to +3.53 mV (sigma 1.32 mV) against 1.08 to 1.93 mV for the step below it, with two samples not monotonic, so the case holds. Once each trim bit was one instance with its own draws, slice_cal missed residual_offset at tt in the sign-off run (3.025 mV at code 39, 2.525 mV at code 31). The unit is now 0.6/0.21 um (doc/notes/slice-trim-unit-mismatch.md); the 31 to 32 step then runs from 0.125 to 3.975 mV (sigma 1.10 mV) against 1.075 to 1.775 mV, and slice_cal meets the row at every corner. The redundant bit is not built, and the case stays listed in signoff/pending.
    * - S3
      - Calibration can finish before the bias current settles after power-up.
      - margin

@@ -54,7 +54,6 @@ review-r8: | $(REVIEW_OUT)
 review-r11: all | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt --samples 0 $(RECORD)
-	grep -h "Total analysis time" build/signoff/adc.sim.adc_ramp/spec/adc_ramp/tt/run.log $(RECORD)
 	$(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 0 $(RECORD)
 
 review-r13: logic | $(REVIEW_OUT)
@@ -81,3 +80,4 @@ review-units: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	for corner in tt slow fast; do $(REVIEW_SIM) unit_merge --corner $$corner $(RECORD); done
 	$(REVIEW_SIM) unit_merge --corner tt --samples 16 --seed 1 $(RECORD)
+	$(REVIEW_SIM) unit_merge --corner tt --samples 256 --seed 1001 $(RECORD)

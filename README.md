@@ -62,7 +62,7 @@ The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power a
 | ladder | analog/ladder.sp | 16 segments of 62.5 ohm, each eight res_high_po_5p73 units in parallel |
 | bias | analog/bias.sp | Vgs/R reference on nfet_01v8_lvt and pfet_01v8_lvt with a start-up branch, 20 uA into the nbias diode |
 | clock | analog/clock.sp | Four inverter stages driving the fifteen latch clocks |
-| preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, loads of 0.42/0.15 um pfet units |
+| preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, loads of 0.6/0.21 um pfet units, each group of units one instance with m and mult |
 | trim_bank | analog/trim_bank.sp | Binary counts of the load unit, 1 to 32, each behind its own switch |
 | latch | analog/latch.sp | StrongARM with lvt inputs 10/0.5 um, NOR SR latch and output inverter |
 | slice | analog/slice.sp | nfet_03v3_nvt T-switch input, preamp, code and complement banks, half-step unit, latch |
@@ -84,7 +84,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one core for every 5.5 GB of memory, because a whole-converter run needs up to 4.9 GB (doc/notes/adc-ramp-memory.md).
+CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one job per core, or one per 1.5 GB of memory where that is fewer, since a whole-converter run needs at most 0.94 GB (doc/notes/adc-ramp-memory.md).
 
 ## Verification
 
@@ -98,6 +98,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | slice_trim | deck (review) | threshold at all 64 codes |
 | slice_msb_step | deck (review) | the trim steps from code 30 to 32, under mismatch |
 | adc_vdd_ramp | deck (review), post script meas/adc_ramp.py | adc_ramp after a 1 us VDD ramp and reset held 5 us |
+| unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | logic | command, Icarus | failures, unknown_outputs |
 | flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
