@@ -30,8 +30,8 @@ First review
    * - R3, R12
      - A 6-bit binary trim at a gain of 3 needs units beyond the model's length bins and picofarads on the preamplifier outputs.
      - blocking
-     - Every weight is a count of one 0.42/0.15 um unit, each bit behind a switch of 0.84/0.15 um per unit.
-     - ``review-r3`` (slice_trim, nominal devices). The trim is monotonic at every corner. The range is -54.3 to +52.0 mV at tt, -44.9 to +43.7 mV at slow and -58.6 to +54.9 mV at fast, with steps of 1.60 to 1.80, 1.30 to 1.55 and 1.58 to 2.10 mV, above the 1.2 mV aim (listed). The planted 7.95-step offset is in ``review-r13``. The settling of a 32-code step has not been run.
+     - Every weight is a count of one load unit (0.42/0.15 um at first, now 0.6/0.21 um), each bit behind a switch of 0.84/0.15 um per unit.
+     - ``review-r3`` (slice_trim, nominal devices). With the 0.6/0.21 um unit the trim is monotonic at every corner. The range is -49.1 to +47.1 mV at tt, -39.5 to +38.2 mV at slow and -53.6 to +50.5 mV at fast, with steps of 1.45 to 1.63, 1.15 to 1.33 and 1.58 to 1.80 mV, above the 1.2 mV aim at tt and fast (listed). The planted 7.95-step offset is in ``review-r13``. The settling of a 32-code step has not been run.
    * - R4
      - The Vgs/R reference with pfet_01v8 needs about 1.9 V at ss, -40 C.
      - blocking
@@ -71,7 +71,7 @@ First review
      - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
      - margin
      - Staircase threshold search, ramp limited to the span of the transitions, few saved vectors.
-     - ``review-r11``: one adc_ramp run at tt takes 1681 s of analysis and about 6.5 minutes more to read the netlist, and needs up to 4.9 GB (doc/notes/adc-ramp-memory.md). One slice_hold run takes 109 s of CPU over its six ngspice runs. The twelve adc_ramp runs therefore set the length of the sign-off run, four at a time on a 24 GB machine. The whole CI on a clean clone took 7336 s (2 h 2 min) on 8 cores, with five mismatch samples cut short at their 30 minute time-out, against the 30 minute aim.
+     - ``review-r11`` with each group of units one instance (m and mult) and the 0.6/0.21 um unit: one adc_ramp run at tt takes 548 s of CPU with other review runs sharing the machine, and one slice_hold run 53.6 s over its six ngspice runs. Before the units were merged an adc_ramp run took 1681 s of analysis, 6.5 minutes of reading and 4.9 GB, and the whole CI took 7336 s (doc/notes/adc-ramp-memory.md). In the CI run of commit 7a079e7 on a clean clone the twelve adc_ramp runs took 455 to 785 s of CPU each, eight jobs at a time, and the whole CI 1603 s (27 minutes) on 8 cores, with the power-up review run sharing the machine for most of it, against the 30 minute aim. The power-up run (1884 s of CPU) has run in CI since, as the row powerup_function.
    * - R13
      - A sign-only search leaves up to a full step.
      - margin
@@ -108,8 +108,8 @@ Second review
    * - S3
      - Calibration can finish before the bias current settles after power-up.
      - margin
-     - rst_n must stay low for at least 5 us after VDD reaches 90 % of its level. The datasheet states this.
-     - ``review-s3`` (adc_vdd_ramp, tt) ramps VDD in 1 us and releases rst_n 5 us after it reaches 90 %. Its one run was stopped by the out-of-memory killer, so it has no figure yet and stays listed in signoff/pending. bias_start reads at most 0.1 us at every corner.
+     - rst_n must stay low for at least 5 us after VDD reaches 90 % of its level. The datasheet states this, and a whole-converter run checks it.
+     - ``review-s3`` (adc_vdd_ramp, tt) ramps VDD in 1 us and releases rst_n 5 us after it reaches 90 %. With the merged units it ran (1884 s of CPU): 0 code faults, DNL 0.1024 LSB, calibration 0.265 us after release, 1.519 mA, the same as adc_ramp at tt. Two earlier runs gave no figure (stopped by the out-of-memory killer once, and once by hand to free memory). The run is now the project's row powerup_function in signoff/adc.toml. bias_start reads at most 0.1 us at every corner.
    * - S4
      - The start-up figure passes a reference that never starts, since the band is centred on the final value.
      - blocking

@@ -16,18 +16,18 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run -j 4 signoff/adc.toml` in the CI run of commit d48d5a8 on a clean clone (2 h 2 min wall on 8 cores). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure.
+The table is signoff's spec/table.md from `signoff run -j 8 signoff/adc.toml` in the CI run of commit 7a079e7 on a clean clone (`.ci/run`, 1603 s wall on 8 cores, verdict SIGNOFF OPEN). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure and stay in signoff/pending. The stretch rows gate nothing; offset_span_stretch is missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | at most 0 |  |  |  |  |  | not measured |
-| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 1.875 | mV | fast sample 5 | 0.025 | 1.875 | met on the schematic |
-| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 4.35 | mV | tt sample 6 | 0.4 | 4.35 | met on the schematic |
-| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 |  | LSB |  |  |  | not measured |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 1 |  | us |  |  |  | not measured |
-| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 1.1398 | ns | slow temp=-40 | 0.59102 | 1.1398 | met on the schematic |
-| supply current at 100 MS/s (transistors) | at most 2.5 | 1.533 | mA | tt | 1.533 | 1.533 | met on the schematic |
+| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 2.375 | mV | tt sample 2 | 0.025 | 2.375 | met on the schematic |
+| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 3.15 | mV | tt sample 12 | 0.35 | 3.15 | met on the schematic |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 | 0.2403 | LSB | tt sample 2 | 0.0853 | 0.2403 | met on the schematic |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 1 | 0.265 | us | tt | 0.265 | 0.265 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 2.2978 | ns | slow temp=-40 | 0.59035 | 2.2978 | met on the schematic |
+| supply current at 100 MS/s (transistors) | at most 2.5 | 1.5188 | mA | tt | 1.5188 | 1.5188 | met on the schematic |
 | SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | at least 23 |  | dB |  |  |  | not measured |
 | model transition levels against the transistors at the same trim codes | at most 0.25 |  | LSB |  |  |  | not measured |
 | bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | at most 5 | 0.09643 | us | slow ramp_us=0.1 | 0.07576 | 0.09643 | met on the schematic |
@@ -36,22 +36,28 @@ The table is signoff's spec/table.md from `signoff run -j 4 signoff/adc.toml` in
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at slow and fast corners with a 5% derate, 100 MHz | at least 0 | 0.721 | ns | tt | 0.721 | 0.721 | met |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| comparator input-referred noise, an estimate from .noise | no limit | 390.32 | uV | tt | 337.03 | 452.29 | measured on the schematic (stretch) |
-| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 6.05 | mV | tt sample 6 | 0.5 | 6.05 | missed on the schematic (stretch) |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 |  | us |  |  |  | not measured (stretch) |
+| comparator input-referred noise, an estimate from .noise | no limit | 341.56 | uV | tt | 292.64 | 395.08 | measured on the schematic (stretch) |
+| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 4.75 | mV | tt sample 12 | 0.4 | 4.75 | missed on the schematic (stretch) |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 | 0.265 | us | tt | 0.265 | 0.265 | met on the schematic (stretch) |
 
-Three rows were not measured in that run. The co-simulated logic printed time reversal errors in the adc_ramp runs at slow and fast and in eight of the nine mismatch samples (doc/notes/bench-cosim-time-reversal.md), and signoff takes no figure from a run whose log holds an error. Five of those samples (slow 2 and 3, fast 1 to 3) also stopped at the bench's time-out of 30 minutes, since raised to 90, and left no waveform. Read outside signoff by meas/adc_ramp.py from the same runs, the figures below are not signed off, and the three rows stay in signoff/pending.
+The power-up row, powerup_function, was added to signoff/adc.toml after that run. Its bench, adc_vdd_ramp at tt on the schematic (`make review-s3`, doc/review/review-s3.txt), reads 0 code faults, DNL 0.1024 LSB, calibration done 0.265 us after reset release and 1.519 mA, with VDD ramped in 1 us and rst_n released 5 us after VDD reaches 90 %.
 
-| Run | code_faults | dnl_lsb | cal_time_us | supply_ma |
-|---|---|---|---|---|
-| slow | 0 | 0.094 | 0.265 | 1.422 |
-| fast | 0 | 0.000 | 0.265 | 1.644 |
-| tt sample 1 | 0 | 0.234 | 0.265 | 1.471 |
-| tt sample 2 | 0 | 0.222 | 0.265 | 1.545 |
-| tt sample 3 | 0 | 0.203 | 0.265 | 1.511 |
-| slow sample 1 | 0 | 0.132 | 0.265 | 1.349 |
+The twelve adc_ramp runs of the same sign-off run, as meas/adc_ramp.py printed them; none of their ngspice logs holds a time reversal message:
 
-tt sample 3 logged no time reversal, but the row takes no figure while its other runs are void.
+| Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cpu_s |
+|---|---|---|---|---|---|
+| tt | 0 | 0.1024 | 0.265 | 1.5188 | 681 |
+| slow | 0 | 0.0853 | 0.265 | 1.4125 | 785 |
+| fast | 0 | 0.0000 | 0.265 | 1.6250 | 677 |
+| tt sample 1 | 0 | 0.1318 | 0.265 | 1.4537 | 619 |
+| tt sample 2 | 0 | 0.2403 | 0.265 | 1.5235 | 616 |
+| tt sample 3 | 0 | 0.1181 | 0.265 | 1.4900 | 646 |
+| slow sample 1 | 0 | 0.1318 | 0.265 | 1.3353 | 690 |
+| slow sample 2 | 0 | 0.0853 | 0.265 | 1.4184 | 695 |
+| slow sample 3 | 0 | 0.1181 | 0.265 | 1.3800 | 649 |
+| fast sample 1 | 0 | 0.1200 | 0.265 | 1.5670 | 580 |
+| fast sample 2 | 0 | 0.1111 | 0.265 | 1.6215 | 563 |
+| fast sample 3 | 0 | 0.2320 | 0.265 | 1.5966 | 455 |
 
 The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power at its default switching activity (make flow), on top of the supply current above. The transfer and DNL of the nominal tt run are plotted in doc/plots/adc_ramp_tt.png.
 

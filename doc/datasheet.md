@@ -33,7 +33,7 @@ A search that ends at code 0 or 63 keeps that code and sets the slice's range_fl
 
 ## Power-up
 
-rst_n must be held low for at least 5 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.1 us on the schematic (bias_start at tt, slow and fast, fast and slow VDD ramps), and the rule keeps the specification's 5 us start-up limit as its margin.
+rst_n must be held low for at least 5 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.1 us on the schematic (bias_start at tt, slow and fast, fast and slow VDD ramps), and the rule keeps the specification's 5 us start-up limit as its margin. The power-up run (adc_vdd_ramp at tt, schematic: VDD ramped in 1 us, rst_n released 5 us after VDD reaches 90 %) calibrates and converts the ramp with no code fault; its figures are in the README's results table.
 
 
 ## Electrical characteristics
