@@ -103,7 +103,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | slice_noise | deck | input_noise_uv, an estimate from .noise |
 | slice_trim | deck (review) | threshold at all 64 codes |
 | slice_msb_step | deck (review) | the trim steps from code 30 to 32, under mismatch |
-| adc_vdd_ramp | deck (review), post script meas/adc_ramp.py | adc_ramp after a 1 us VDD ramp and reset held 5 us |
+| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 5 us after VDD reaches 90 % |
 | unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | logic | command, Icarus | failures, unknown_outputs |
