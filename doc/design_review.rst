@@ -76,7 +76,7 @@ First review
      - A sign-only search leaves up to a full step.
      - margin
      - A half-step unit on outp. As first built it was always on and moved every threshold alike, so the search absorbed it. It is now off while cal is high and on in conversion.
-     - slice_cal at tt, 16 samples, with the 0.42/0.15 um unit of that time: residual 0.03 to 1.03 mV after the change, against -0.48 to +2.23 mV (signed) before it. ``review-r13`` with the 0.6/0.21 um unit: slice_cal at fast, 16 samples, 0.025 to 1.225 mV, and at tt with 13.5 mV (about nine steps) planted in series with the positive input, code 22 in place of the unplanted 31 (slice_hold in ``review-r11``) and 0.375 mV left.
+     - slice_cal at tt, 16 samples, with the 0.42/0.15 um unit of that time: residual 0.03 to 1.03 mV after the change, against -0.48 to +2.23 mV (signed) before it. ``review-r13`` with the 0.6/0.21 um unit: slice_cal at fast, 16 samples, 0.025 to 1.225 mV, and at tt with 12.1 mV (7.95 steps of 1.525 mV) planted in series with the positive input, code 23 in place of the unplanted 31 (slice_hold in ``review-r11``) and 0.425 mV left.
    * - R15
      - The drift the trim does not carry is about 11 %, not 8 %.
      - minor
