@@ -87,6 +87,19 @@ def span(offsets):
     return max(offsets.values()) - min(offsets.values())
 
 
+def cosim_local(body, root, folder):
+    """The deck's logic image as a link in the run folder, since ngspice lowercases the
+    d_cosim sim_args path, so an image under a folder with capitals is not found."""
+    image = "$ROOT/build/logic/adc_logic_cosim_1.vvp"
+    if f'sim_args=["{image}"]' not in body:
+        raise SearchError(f"the search deck names no {image}")
+    link = os.path.join(folder, "cosim_1.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(image.replace("$ROOT", root), link)
+    return body.replace(f'sim_args=["{image}"]', 'sim_args=["./cosim_1.vvp"]')
+
+
 class Runner:
     def __init__(self, root, folder, header, netlist, vdd):
         self.root = root
@@ -99,7 +112,7 @@ class Runner:
         self.codes = {}
         with open(os.path.join(root, "benches", "slice_search.sp")) as handle:
             lines = handle.read().splitlines()
-        self.body = "\n".join(lines[1:]).replace("$ROOT", root) + "\n"
+        self.body = cosim_local("\n".join(lines[1:]), root, folder).replace("$ROOT", root) + "\n"
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
 

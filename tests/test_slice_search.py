@@ -93,3 +93,19 @@ def test_script_without_signoff_environment_fails():
     completed = subprocess.run([sys.executable, os.path.join(HERE, "..", "meas", "slice_search.py"), "cal"],
                                capture_output=True, text=True, env=environment)
     assert completed.returncode != 0
+
+
+def test_cosim_image_is_linked_into_a_folder_with_capitals(tmp_path):
+    root = tmp_path / "Root"
+    folder = tmp_path / "Run" / "Step"
+    folder.mkdir(parents=True)
+    body = 'x\n.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic_cosim_1.vvp"]\n'
+    out = slice_search.cosim_local(body, str(root), str(folder))
+    assert 'sim_args=["./cosim_1.vvp"]' in out
+    assert "$ROOT" not in out
+    assert os.readlink(folder / "cosim_1.vvp") == str(root / "build" / "logic" / "adc_logic_cosim_1.vvp")
+
+
+def test_cosim_link_fails_on_a_deck_without_the_image(tmp_path):
+    with pytest.raises(slice_search.SearchError):
+        slice_search.cosim_local('sim_args=["elsewhere.vvp"]\n', str(tmp_path), str(tmp_path))
