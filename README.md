@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run -j 8 signoff/adc.toml` in the CI run of commit 7a079e7 on a clean clone (`.ci/run`, 1603 s wall on 8 cores, verdict SIGNOFF OPEN). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure and stay in signoff/pending. The stretch rows gate nothing; offset_span_stretch is missed.
+The table is signoff's spec/table.md from `signoff run -j 8 signoff/adc.toml` in the CI run of commit 386c7d3 on a clean clone (`.ci/run`, 2257 s wall on 8 cores, verdict SIGNOFF OPEN). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure and stay in signoff/pending. The stretch rows gate nothing; offset_span_stretch is missed. The last row, powerup_function, is the project's own: adc_vdd_ramp at tt ramps VDD in 1 us and releases rst_n 5 us after VDD reaches 90 %; it reads DNL 0.1024 LSB, calibration done 0.265 us after release and 1.519 mA, as adc_ramp at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,25 +39,24 @@ The table is signoff's spec/table.md from `signoff run -j 8 signoff/adc.toml` in
 | comparator input-referred noise, an estimate from .noise | no limit | 341.56 | uV | tt | 292.64 | 395.08 | measured on the schematic (stretch) |
 | residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 4.75 | mV | tt sample 12 | 0.4 | 4.75 | missed on the schematic (stretch) |
 | calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 | 0.265 | us | tt | 0.265 | 0.265 | met on the schematic (stretch) |
-
-The power-up row, powerup_function, was added to signoff/adc.toml after that run. Its bench, adc_vdd_ramp at tt on the schematic (`make review-s3`, doc/review/review-s3.txt), reads 0 code faults, DNL 0.1024 LSB, calibration done 0.265 us after reset release and 1.519 mA, with VDD ramped in 1 us and rst_n released 5 us after VDD reaches 90 %.
+| whole ADC after a 1 us VDD ramp with rst_n released 5 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The twelve adc_ramp runs of the same sign-off run, as meas/adc_ramp.py printed them; none of their ngspice logs holds a time reversal message:
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cpu_s |
 |---|---|---|---|---|---|
-| tt | 0 | 0.1024 | 0.265 | 1.5188 | 681 |
-| slow | 0 | 0.0853 | 0.265 | 1.4125 | 785 |
-| fast | 0 | 0.0000 | 0.265 | 1.6250 | 677 |
-| tt sample 1 | 0 | 0.1318 | 0.265 | 1.4537 | 619 |
-| tt sample 2 | 0 | 0.2403 | 0.265 | 1.5235 | 616 |
-| tt sample 3 | 0 | 0.1181 | 0.265 | 1.4900 | 646 |
-| slow sample 1 | 0 | 0.1318 | 0.265 | 1.3353 | 690 |
-| slow sample 2 | 0 | 0.0853 | 0.265 | 1.4184 | 695 |
-| slow sample 3 | 0 | 0.1181 | 0.265 | 1.3800 | 649 |
-| fast sample 1 | 0 | 0.1200 | 0.265 | 1.5670 | 580 |
-| fast sample 2 | 0 | 0.1111 | 0.265 | 1.6215 | 563 |
-| fast sample 3 | 0 | 0.2320 | 0.265 | 1.5966 | 455 |
+| tt | 0 | 0.1024 | 0.265 | 1.5188 | 398 |
+| slow | 0 | 0.0853 | 0.265 | 1.4125 | 457 |
+| fast | 0 | 0.0000 | 0.265 | 1.6250 | 378 |
+| tt sample 1 | 0 | 0.1318 | 0.265 | 1.4537 | 468 |
+| tt sample 2 | 0 | 0.2403 | 0.265 | 1.5235 | 435 |
+| tt sample 3 | 0 | 0.1181 | 0.265 | 1.4900 | 484 |
+| slow sample 1 | 0 | 0.1318 | 0.265 | 1.3353 | 526 |
+| slow sample 2 | 0 | 0.0853 | 0.265 | 1.4184 | 540 |
+| slow sample 3 | 0 | 0.1181 | 0.265 | 1.3800 | 544 |
+| fast sample 1 | 0 | 0.1200 | 0.265 | 1.5670 | 489 |
+| fast sample 2 | 0 | 0.1111 | 0.265 | 1.6215 | 455 |
+| fast sample 3 | 0 | 0.2320 | 0.265 | 1.5966 | 456 |
 
 The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power at its default switching activity (make flow), on top of the supply current above. The transfer and DNL of the nominal tt run are plotted in doc/plots/adc_ramp_tt.png.
 
