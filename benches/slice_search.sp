@@ -54,7 +54,8 @@ abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_flag]
 + [cal cal_done t0 t1 t2 t3 t4 t5 range_flag] to_analog
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic_cosim_1.vvp"] delay=10p
+* 1 ns as in adc_ramp: at 10 ps the logic logged time reversals after rejected analog steps
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic_cosim_1.vvp"] delay=1n
 
 .csparam vddc = {vdd}
 .csparam first_m = {first_m}

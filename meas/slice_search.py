@@ -51,6 +51,8 @@ def parse_log(text, vdd):
     values = {}
     cpu = None
     for line in text.splitlines():
+        if "time reversal" in line or "XSPICE time is behind vtime" in line:
+            raise SearchError(f"the co-simulated logic lost time: {line.strip()}")
         fields = line.split()
         if len(fields) == 3 and fields[0] == "decision":
             try:

@@ -67,7 +67,7 @@ review-r13: logic | $(REVIEW_OUT)
 # power-up: VDD ramps in 1 us, rst_n leaves reset 5 us after VDD reaches 90 %, then calibrate and convert
 review-s3: all | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
-	$(REVIEW_SIM) adc_vdd_ramp --corner tt $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) adc_vdd_ramp --corner tt --samples 0 $(RECORD)
 
 # the trim step at the MSB, where both banks exchange their whole switched width, under mismatch
 review-s2: | $(REVIEW_OUT)

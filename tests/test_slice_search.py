@@ -77,10 +77,16 @@ def test_parse_log_at_low_supply_keeps_bits():
     assert slice_search.parse_log(text, 1.62)["code"] == 30
 
 
-@pytest.mark.parametrize("name", ["garbled.log", "no_done.log"])
+@pytest.mark.parametrize("name", ["garbled.log", "no_done.log", "time_behind.log"])
 def test_bad_logs_fail(name):
     with pytest.raises(slice_search.SearchError):
         slice_search.parse_log(read(name), 1.8)
+
+
+def test_time_reversal_fails():
+    text = read("good.log") + "Error: time reversal 1.1e-07 1.2e-07 in Icarus Shim VPI\n"
+    with pytest.raises(slice_search.SearchError):
+        slice_search.parse_log(text, 1.8)
 
 
 def test_empty_log_fails():

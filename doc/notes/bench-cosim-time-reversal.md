@@ -13,3 +13,5 @@ The whole adc_ramp run was then made with the 1 ns delay (`signoff sim signoff/a
 | fast sample 1 | 51 | 0 | 0 | 0.111 |
 
 Fix: the d_cosim model of benches/adc_ramp_logic.inc now has delay=1n (scripts/gen_adc.py). The same commit merged the trim units (doc/notes/adc-ramp-memory.md), so the twelve adc_ramp runs of the next sign-off run used both changes; their time reversal count is given in the results of the README.
+
+The search deck of slice_cal and slice_hold (benches/slice_search.sp) kept the 10 ps delay, and meas/slice_search.py read its figures without looking for these messages: in the sign-off run of commit 698a8d5, 14 time reversal and more "XSPICE time is behind vtime" messages stood in the logs of the fast and slow search runs, whose figures were taken. The search deck now has the 1 ns delay too, and meas/slice_search.py fails a run whose log holds either message (tests/test_slice_search.py). With both, the 192 ngspice runs of slice_cal at tt, slow and fast and slice_hold at tt, 16 samples each (`signoff sim`, schematic), log none of them and give the same figures as before: residual_offset at most 2.375, 2.025 and 1.225 mV, offset_drift at most 3.15 mV.
