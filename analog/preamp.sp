@@ -10,11 +10,11 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=
 xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fixed load on outp
-* 57 units with the 31.5 of a mid-code bank set a step of about 1.1 % of the load
-xsp sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=47.88 l=0.15 ad=13.885 as=13.885 pd=96.34 ps=96.34
-xlp outp outp sp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=57 mult=57 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 53 units with the 35.5 of a mid-code bank set a step of about 1.1 % of the load
+xsp sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=44.52 l=0.15 ad=12.911 as=12.911 pd=89.62 ps=89.62
+xlp outp outp sp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=53 mult=53 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * fixed load on outn
-xsn sn vss vdd vdd sky130_fd_pr__pfet_01v8 w=47.88 l=0.15 ad=13.885 as=13.885 pd=96.34 ps=96.34
-xln outn outn sn vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=57 mult=57 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xsn sn vss vdd vdd sky130_fd_pr__pfet_01v8 w=44.52 l=0.15 ad=12.911 as=12.911 pd=89.62 ps=89.62
+xln outn outn sn vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 m=53 mult=53 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends preamp

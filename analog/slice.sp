@@ -1,4 +1,4 @@
-.subckt slice vin tap tapn cal t0 t1 t2 t3 t4 t5 clk nbias q vdd vss
+.subckt slice vin tap tapn cal t0 t1 t2 t3 t4 t5 t6 clk nbias q vdd vss
 
 * control inverters
 xcp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -15,34 +15,36 @@ xi4p tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xi4n tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi5p tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi5n tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi6p tb6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi6n tb6 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * positive input, t-switch from vin and direct switch from tap
 * native 2/0.5 devices stay near 1.5 kohm across the window at ss, 1.62 V and -40 C
 xs1 vin calb mid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2 mid calb inp vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 mid cal tap vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4 inp cal tap vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* midpoint to vdd while cal is high
+* a native with its gate at 0 V still conducts, so with vin low the vin-side device leaks; held at
+* vdd the midpoint takes that leak from the supply, not from the tap, and xs2 sees -0.8 V and is off
+xs3 mid calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * negative input, the same four devices held in their calibration states
 xd1 tapn vss dmid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2 dmid vss inn vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3 dmid vdd tapn vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 dmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd4 inn vdd tapn vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier and trim
 * the code bank sits on outp and takes inverted bits, the complement bank on outn takes the bits as they come
 xpre inp inn outp outn nbias vdd vss preamp
-xbankp outp tb0 tb1 tb2 tb3 tb4 tb5 vdd trim_bank
-xbankn outn t0 t1 t2 t3 t4 t5 vdd trim_bank
+xbankp outp tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd trim_bank
+xbankn outn t0 t1 t2 t3 t4 t5 t6 vdd trim_bank
 
 * half step on outp, in conversion only
 * the search then stops half a step above its crossing, so the code it keeps sits within half a step of the tap
 xhs hs cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhu outp outp hs vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.21 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* wire across the trim banks
-cwire_outp outp vss 4f
-cwire_outn outn vss 4f
 
 * latch
 xlatch outp outn clk q vdd vss latch

@@ -18,15 +18,15 @@ rrefn refn_src refn 50
 vclk clk_src 0 pulse(0 {vdd} -50p 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
-* reset released mid-cycle, so cal falls at 270 ns and cal_done rises at 310 ns
+* reset released mid-cycle, so cal falls at 290 ns and cal_done rises at 330 ns
 vrst rst_n 0 pwl(0 0 45n 0 45.1n {vdd})
 vload trim_load 0 0
 
-* vin at 0 V through calibration, then from 0.80 V up by 1.25 mV a cycle from 275 ns, stepping at falling edges
-vgate gate 0 pwl(0 0 275n 0 275.1n 1)
+* vin at 0 V through calibration, then from 0.80 V up by 1.25 mV a cycle from 295 ns, stepping at falling edges
+vgate gate 0 pwl(0 0 295n 0 295.1n 1)
 vramp ramp 0 pwl(0 0 5n 0 5005n 500)
 vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 27))
+bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 29))
 rvin vin_src vin 50
 
 .include $ROOT/analog/adc.sp
@@ -39,7 +39,7 @@ rvin vin_src vin 50
 .control
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
-tran 2.5n 1910n
+tran 2.5n 1930n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
@@ -47,14 +47,6 @@ echo "vdd $&vddc" > ramp_params.txt
 echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt
 echo "latency_cycles 2" >> ramp_params.txt
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

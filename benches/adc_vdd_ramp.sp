@@ -1,4 +1,4 @@
-adc_vdd_ramp: whole converter powers up on a 1 us VDD ramp, leaves reset 5 us after VDD reaches 90 %, calibrates with vin at 0 V, then converts a 1.25 mV staircase
+adc_vdd_ramp: whole converter powers up on a 1 us VDD ramp, leaves reset 1 us after VDD reaches 90 %, calibrates with vin at 0 V, then converts a 1.25 mV staircase
 
 * supply ramps from 0 to its level in 1 us, so it crosses 90 % at 0.9 us;
 * its charge is integrated for the average current
@@ -19,22 +19,22 @@ rrefn refn_src refn 50
 vclk clk_src 0 pulse(0 {vdd} 999.95n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
-* reset released mid-cycle at 5.905 us, the datasheet's minimum of 5 us after VDD reaches 90 %
-vrst rst_n 0 pwl(0 0 5905n 0 5905.1n {vdd})
+* reset released mid-cycle at 1.905 us, the datasheet's minimum of 1 us after VDD reaches 90 %
+vrst rst_n 0 pwl(0 0 1905n 0 1905.1n {vdd})
 vload trim_load 0 0
 
 * vin at 0 V through power-up and calibration, then from 0.80 V up by 1.25 mV a cycle
-* from 6135 ns (230 ns after release, as in adc_ramp), stepping at falling edges
-vgate gate 0 pwl(0 0 6135n 0 6135.1n 1)
+* from 2155 ns (250 ns after release, as in adc_ramp), stepping at falling edges
+vgate gate 0 pwl(0 0 2155n 0 2155.1n 1)
 vramp ramp 0 pwl(0 0 5n 0 10005n 1000)
 vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 613))
+bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 215))
 rvin vin_src vin 50
 
 .include $ROOT/analog/adc.sp
 .include $ROOT/benches/adc_ramp_logic.inc
 * the bridges drive the trim lines at the full level from t = 0, while VDD still ramps;
-* these lines drive gates only, and the logic is held in reset until 5.905 us
+* these lines drive gates only, and the logic is held in reset until 1.905 us
 
 .csparam vddc = {vdd}
 .ic v(qsupply)=0
@@ -43,7 +43,7 @@ rvin vin_src vin 50
 .control
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
-tran 2.5n 7770n
+tran 2.5n 3790n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
@@ -51,14 +51,6 @@ echo "vdd $&vddc" > ramp_params.txt
 echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt
 echo "latency_cycles 2" >> ramp_params.txt
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

@@ -90,15 +90,7 @@ meas dc supply_min find v-sweep when diode_ua=low_limit cross=1
 let headroom_v = $&supply_level - supply_min
 echo "headroom_v = $&headroom_v"
 
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 
 .endc
 .end

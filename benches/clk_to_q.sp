@@ -1,16 +1,10 @@
 slice clock to q at 50 mV and 1 mV overdrive on the lowest tap
 
 .param stair_start=0.8125 stair_step=0.5m lead_offset=0
-.param code=32
+.param pattern=64
 
-* supply
-vsup vsrc 0 {vdd}
-rsup vsrc vdd 0.5
-
-* bias stand-in, two reference units fed 20 uA at 27 C falling as T^-0.7 like the Vgs/R reference
-bbias vdd nbias i=20u*pow((temper+273.15)/300.15,-0.7)
-xr1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/slice_fixture.inc
+.include $ROOT/benches/trim_pattern.inc
 
 * lowest tap behind its Thevenin resistance
 vtap tapsrc 0 0.8125
@@ -26,20 +20,8 @@ vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 vcal calsrc 0 0
 rcal calsrc cal 50
-vt0 t0src 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4src 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 t5src 0 {vdd*(floor(code/32)-2*floor(code/64))}
-rt0 t0src t0 50
-rt1 t1src t1 50
-rt2 t2src t2 50
-rt3 t3src t3 50
-rt4 t4src t4 50
-rt5 t5src t5 50
 
-xdut vin tap tap cal t0 t1 t2 t3 t4 t5 clk nbias q vdd 0 slice
+xdut vin tap tap cal t0 t1 t2 t3 t4 t5 t6 clk_int nbias q vdd 0 slice
 
 * logic bridge input
 cq q 0 5f
@@ -73,7 +55,7 @@ foreach drive 50m 1m
     reset
     tran 5p 30n 0 5p
     let half = 0.5 * mean(v(vdd))
-    meas tran clk_edge when v(clk)=half rise=1 td=22n
+    meas tran clk_edge when v(clk_int)=half rise=1 td=22n
     meas tran q_edge when v(q)=half cross=1 td=22n
     let delay = (q_edge - clk_edge) * 1e9
     if delay gt $slowest
@@ -93,14 +75,6 @@ foreach drive 50m 1m
   end
 end
 
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

@@ -34,14 +34,6 @@ let segment_mv = 1e3*mean_drop
 echo "segment_mv = $&segment_mv"
 echo "segment_deviation_mv = $&deviation_mv"
 
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

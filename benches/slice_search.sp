@@ -1,7 +1,7 @@
 slice_search: one slice on the lowest tap, one step of a calibration or threshold search
 
 * the driver meas/slice_search.py puts the header, the cells and these parameters in front
-* calibrate: 1 runs the search, 0 loads bit0..bit5 through trim_load
+* calibrate: 1 runs the search, 0 loads the pattern bit0..bit6 through trim_load
 * vin is 0 V until gate_ns, then base + step * (m - 50) in cycle m, stepping at falling clock edges
 * first_m..last_m are the cycles whose decisions are read
 
@@ -38,20 +38,21 @@ vti2 ti2 0 {bit2 * vdd}
 vti3 ti3 0 {bit3 * vdd}
 vti4 ti4 0 {bit4 * vdd}
 vti5 ti5 0 {bit5 * vdd}
+vti6 ti6 0 {bit6 * vdd}
 
 * dut with its own bias and clock buffer
 xbias vdd 0 nbias bias
 xclock clk clk_int vdd 0 clock
-xdut vin tapp tapn cal t0 t1 t2 t3 t4 t5 clk_int nbias q vdd 0 slice
+xdut vin tapp tapn cal t0 t1 t2 t3 t4 t5 t6 clk_int nbias q vdd 0 slice
 cwire_q q 0 5f
 
 * one-channel logic, co-simulated
-abridge_in [clk rst_n trim_load q ti0 ti1 ti2 ti3 ti4 ti5]
-+ [d_clk d_rst_n d_load d_q d_ti0 d_ti1 d_ti2 d_ti3 d_ti4 d_ti5] to_digital
-alogic [d_clk d_rst_n d_load d_q d_ti0 d_ti1 d_ti2 d_ti3 d_ti4 d_ti5]
-+ [d_cal d_cal_done d_code0 d_code1 d_code2 d_code3 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_flag] logic
-abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_flag]
-+ [cal cal_done t0 t1 t2 t3 t4 t5 range_flag] to_analog
+abridge_in [clk rst_n trim_load q ti0 ti1 ti2 ti3 ti4 ti5 ti6]
++ [d_clk d_rst_n d_load d_q d_ti0 d_ti1 d_ti2 d_ti3 d_ti4 d_ti5 d_ti6] to_digital
+alogic [d_clk d_rst_n d_load d_q d_ti0 d_ti1 d_ti2 d_ti3 d_ti4 d_ti5 d_ti6]
++ [d_cal d_cal_done d_code0 d_code1 d_code2 d_code3 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_flag] logic
+abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_flag]
++ [cal cal_done t0 t1 t2 t3 t4 t5 t6 range_flag] to_analog
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 * 1 ns as in adc_ramp: at 10 ps the logic logged time reversals after rejected analog steps
@@ -66,7 +67,7 @@ abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_flag]
 .option klu
 
 .control
-save v(q) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(range_flag)
+save v(q) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(range_flag)
 tran 1n $&stop_time
 let half = vddc / 2
 
@@ -77,6 +78,7 @@ meas tran code_bit2 find v(t2) at=$&read_time
 meas tran code_bit3 find v(t3) at=$&read_time
 meas tran code_bit4 find v(t4) at=$&read_time
 meas tran code_bit5 find v(t5) at=$&read_time
+meas tran code_bit6 find v(t6) at=$&read_time
 meas tran flag find v(range_flag) at=$&read_time
 meas tran done_at when v(cal_done)=half rise=1
 

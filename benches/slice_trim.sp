@@ -1,16 +1,10 @@
-slice threshold at every trim code on the lowest tap
+slice threshold at every trim value on the lowest tap
 
 .param stair_start=0.8125 stair_step=0.5m lead_offset=0
-.param code=32
+.param pattern=64
 
-* supply
-vsup vsrc 0 {vdd}
-rsup vsrc vdd 0.5
-
-* bias stand-in, two reference units fed 20 uA at 27 C falling as T^-0.7 like the Vgs/R reference
-bbias vdd nbias i=20u*pow((temper+273.15)/300.15,-0.7)
-xr1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/slice_fixture.inc
+.include $ROOT/benches/trim_pattern.inc
 
 * lowest tap behind its Thevenin resistance
 vtap tapsrc 0 0.8125
@@ -26,20 +20,8 @@ vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 vcal calsrc 0 0
 rcal calsrc cal 50
-vt0 t0src 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4src 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 t5src 0 {vdd*(floor(code/32)-2*floor(code/64))}
-rt0 t0src t0 50
-rt1 t1src t1 50
-rt2 t2src t2 50
-rt3 t3src t3 50
-rt4 t4src t4 50
-rt5 t5src t5 50
 
-xdut vin tap tap cal t0 t1 t2 t3 t4 t5 clk nbias q vdd 0 slice
+xdut vin tap tap cal t0 t1 t2 t3 t4 t5 t6 clk_int nbias q vdd 0 slice
 
 * logic bridge input
 cq q 0 5f
@@ -49,47 +31,48 @@ set thr_tmax = 50p
 set thr_fine_first = 0
 set thr_center = 0.8125
 
-* code 32, then upwards and downwards, each search starting from the last step
-alterparam code = 32
+* value 36, then upwards and downwards, each search starting from the last step
+* every value takes the pattern that fills the bits from the msb down
+alterparam pattern = 68
 .include $ROOT/benches/threshold.inc
 if $thr_found eq 0
-  echo "slice_trim: no threshold at code 32"
+  echo "slice_trim: no threshold at value 36"
   quit 1
 end
 set mid_value = $thr_value
 setplot const
-compose trim_thresholds start=0 stop=63 step=1
+compose trim_thresholds start=0 stop=71 step=1
 let trim_thresholds = trim_thresholds * 0
-let const.trim_thresholds[32] = $mid_value - 0.8125
+let const.trim_thresholds[36] = $mid_value - 0.8125
 set thr_fine_first = 1
-set last = $mid_value
 set guess_step = -1.1m
 set previous = $mid_value
-foreach code 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
-  if $code eq 31
+foreach pattern 69 70 71 80 81 82 83 84 85 86 87 96 97 98 99 100 101 102 103 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 67 66 65 64 55 54 53 52 51 50 49 48 39 38 37 36 35 34 33 32 23 22 21 20 19 18 17 16 7 6 5 4 3 2 1 0
+  let value = 32 * (floor($pattern / 64) - 2 * floor($pattern / 128)) + 16 * (floor($pattern / 32) - 2 * floor($pattern / 64)) + 8 * (floor($pattern / 16) - 2 * floor($pattern / 32)) + 8 * (floor($pattern / 8) - 2 * floor($pattern / 16)) + 4 * (floor($pattern / 4) - 2 * floor($pattern / 8)) + 2 * (floor($pattern / 2) - 2 * floor($pattern / 4)) + $pattern - 2 * floor($pattern / 2)
+  if value eq 35
     set previous = $mid_value
     set guess_step = 1.1m
   end
   let guess = $previous + $guess_step
   set thr_center = "$&guess"
-  alterparam code = $code
+  alterparam pattern = $pattern
   .include $ROOT/benches/threshold.inc
   if $thr_found eq 0
-    echo "slice_trim: no threshold at code $code"
+    echo "slice_trim: no threshold at pattern $pattern"
     quit 1
   end
   let step_now = $thr_value - $previous
   set guess_step = "$&step_now"
   set previous = $thr_value
-  let const.trim_thresholds[$code] = $thr_value - 0.8125
+  let const.trim_thresholds[$&value] = $thr_value - 0.8125
 end
 
 * figures, thresholds referred to the tap
 let thresholds = const.trim_thresholds
 wrdata trim_thresholds.txt thresholds
-let steps = -(thresholds[1,63] - thresholds[0,62]) * 1000
+let steps = -(thresholds[1,71] - thresholds[0,70]) * 1000
 let trim_range_hi_mv = thresholds[0] * 1000
-let trim_range_lo_mv = thresholds[63] * 1000
+let trim_range_lo_mv = thresholds[71] * 1000
 let step_min_mv = vecmin(steps)
 let step_max_mv = vecmax(steps)
 let monotonic = vecmin(steps) gt 0
@@ -101,14 +84,6 @@ echo "monotonic = $&monotonic"
 let msb_step_mv = steps[31]
 echo "msb_step_mv = $&msb_step_mv"
 
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

@@ -25,14 +25,6 @@ echo "vin_switch_kohm_max = $&vin_switch_kohm_max"
 echo "vin_switch_kohm_min = $&vin_switch_kohm_min"
 echo "tap_switch_kohm_max = $&tap_switch_kohm_max"
 
-rusage totalcputime > cpu.txt
-fopen cpu_file cpu.txt r
-fread cpu_line $cpu_file cpu_length
-fclose $cpu_file
-strstr cpu_at "$cpu_line" "="
-let cpu_from = $cpu_at + 1
-strslice cpu_text "$cpu_line" $&cpu_from 20
-let cpu_s = $cpu_text
-echo "cpu_s = $&cpu_s"
+.include $ROOT/benches/cpu_time.inc
 .endc
 .end

@@ -6,11 +6,11 @@ module adc_cal #(
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  trim_load,
-  input  logic [6*CHANNELS-1:0] trim_in,
+  input  logic [7*CHANNELS-1:0] trim_in,
   input  logic [CHANNELS-1:0]   decision,
   output logic                  reset_n,
   output logic                  cal,
-  output logic [6*CHANNELS-1:0] trim,
+  output logic [7*CHANNELS-1:0] trim,
   output logic                  convert,
   output logic                  cal_done,
   output logic [CHANNELS-1:0]   range_flag
@@ -53,7 +53,7 @@ module adc_cal #(
     if (!reset_n) begin
       state     <= START;
       cal       <= 1'b0;
-      bit_index <= 3'd5;
+      bit_index <= 3'd6;
       phase     <= 3'd0;
       timer     <= 2'd0;
       searched  <= 1'b0;
@@ -75,7 +75,7 @@ module adc_cal #(
         SETTLE:
           if (timer == 2'd0) begin
             state     <= SEARCH;
-            bit_index <= 3'd5;
+            bit_index <= 3'd6;
             phase     <= 3'd0;
           end else begin
             timer <= timer - 2'd1;
@@ -105,18 +105,20 @@ module adc_cal #(
     end
 
   // trim searches
+  // bits 4 and 3 both weigh 8 units in the bank, so the bits below each of bits 6, 5 and 4
+  // outweigh it and take back an error of its decision; the search itself stays bit by bit
   for (genvar k = 0; k < CHANNELS; k++) begin : channel
-    logic [5:0] code;
+    logic [6:0] code;
     logic [2:0] ones;
 
     always_ff @(posedge clk or negedge reset_n)
       if (!reset_n) begin
-        code          <= 6'd32;
+        code          <= 7'b1000000;
         ones          <= 3'd0;
         range_flag[k] <= 1'b0;
       end else begin
         if (state == START && trim_load)
-          code <= trim_in[6*k +: 6];
+          code <= trim_in[7*k +: 7];
 
         // q = 1 puts the threshold below the tap, so the trial code is too high
         if (decide) begin
@@ -130,10 +132,10 @@ module adc_cal #(
         end
 
         if (state == FINISH)
-          range_flag[k] <= searched && (code == 6'd0 || code == 6'd63);
+          range_flag[k] <= searched && (code == 7'b0000000 || code == 7'b1111111);
       end
 
-    assign trim[6*k +: 6] = code;
+    assign trim[7*k +: 7] = code;
   end
 
 endmodule

@@ -6,10 +6,10 @@ module adc_logic #(
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  trim_load,
-  input  logic [6*CHANNELS-1:0] trim_in,
+  input  logic [7*CHANNELS-1:0] trim_in,
   input  logic [CHANNELS-1:0]   q,
   output logic                  cal,
-  output logic [6*CHANNELS-1:0] trim,
+  output logic [7*CHANNELS-1:0] trim,
   output logic                  cal_done,
   output logic [3:0]            code,
   output logic [CHANNELS-1:0]   range_flag

@@ -11,11 +11,13 @@ TAP_V = 0.8125
 COARSE = (0.5e-3, 10e-3)
 FINE = (0.05e-3, 1e-3)
 NOISE_V = 0.35e-3
+TRIM_WEIGHTS = (1, 2, 4, 8, 8, 16, 32)
+RESET_PATTERN = 0b1000000
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-# with reset released at 45 ns, cal falls at 270 ns and cal_done rises at 310 ns
-CAL_GATE_NS = 275
-CAL_FIRST_M = 32
+# with reset released at 45 ns, cal falls at 290 ns and cal_done rises at 330 ns
+CAL_GATE_NS = 295
+CAL_FIRST_M = 34
 HELD_GATE_NS = 55
 HELD_FIRST_M = 10
 
@@ -30,6 +32,13 @@ def window(centre, step, half_width, first_m):
     start = centre - half_width
     return {"base": start - step * (first_m - 50), "step": step,
             "first_m": first_m, "last_m": first_m + count - 1}
+
+
+def trim_value(pattern):
+    """Weighted value of a 7-bit trim pattern, bit 6 the MSB."""
+    if not 0 <= pattern < 1 << len(TRIM_WEIGHTS):
+        raise SearchError(f"trim pattern {pattern} is not 7 bits")
+    return sum(weight for bit, weight in enumerate(TRIM_WEIGHTS) if pattern >> bit & 1)
 
 
 def threshold(decisions, base, step):
@@ -60,7 +69,7 @@ def parse_log(text, vdd):
             except ValueError:
                 raise SearchError(f"unreadable decision line: {line.strip()}")
             continue
-        match = re.match(r"^\s*(code_bit[0-5]|flag|done_at)\s*=\s*(\S+)", line)
+        match = re.match(r"^\s*(code_bit[0-6]|flag|done_at)\s*=\s*(\S+)", line)
         if match:
             try:
                 values[match.group(1)] = float(match.group(2))
@@ -70,12 +79,12 @@ def parse_log(text, vdd):
         match = re.match(r"^Total analysis time \(seconds\) = (\S+)", line)
         if match:
             cpu = float(match.group(1))
-    missing = [name for name in [f"code_bit{bit}" for bit in range(6)] + ["done_at"] if name not in values]
+    missing = [name for name in [f"code_bit{bit}" for bit in range(7)] + ["done_at"] if name not in values]
     if missing:
         raise SearchError("no " + ", ".join(missing) + " in the log")
     if cpu is None:
         raise SearchError("no analysis time in the log")
-    code = sum(1 << bit for bit in range(6) if values[f"code_bit{bit}"] > vdd / 2)
+    code = sum(1 << bit for bit in range(7) if values[f"code_bit{bit}"] > vdd / 2)
     return {"decisions": decisions, "code": code, "flag": values.get("flag", 0.0) > vdd / 2,
             "done_at": values["done_at"], "cpu_s": cpu}
 
@@ -123,7 +132,7 @@ class Runner:
         name = f"step{self.count}_{label}"
         params = {"calibrate": calibrate, "noise_v": NOISE_V if calibrate else 0.0,
                   "gate_ns": gate_ns, **stair}
-        params.update({f"bit{bit}": code >> bit & 1 for bit in range(6)})
+        params.update({f"bit{bit}": code >> bit & 1 for bit in range(7)})
         lines = [f"slice_search {label}", f".include {self.header}", f".include {self.netlist}"]
         if temp is not None:
             lines.append(f".temp {temp}")
@@ -148,7 +157,7 @@ class Runner:
 
     def calibrate(self, temp=None):
         stair = window(TAP_V, COARSE[0], COARSE[1], CAL_FIRST_M)
-        result = self.run("calibrate", 1, 32, CAL_GATE_NS, stair, temp)
+        result = self.run("calibrate", 1, RESET_PATTERN, CAL_GATE_NS, stair, temp)
         if result["done_at"] > (CAL_FIRST_M + 1) * 10e-9:
             raise SearchError(f"cal_done at {result['done_at'] * 1e9:.1f} ns, after the staircase starts")
         coarse = threshold(result["decisions"], stair["base"], stair["step"])
@@ -180,7 +189,8 @@ def main(argv=None):
         if arguments.mode == "cal":
             code, flag, coarse = runner.calibrate()
             residual = (runner.held(code, coarse=coarse) - TAP_V) * 1e3
-            print(f"code_found = {code}")
+            print(f"trim_pattern = {code}")
+            print(f"trim_value = {trim_value(code)}")
             print(f"coarse_offset_mv = {(coarse - TAP_V) * 1e3:.4f}")
             print(f"range_flag = {int(flag)}")
             print(f"residual_signed_mv = {residual:.4f}")
@@ -190,9 +200,10 @@ def main(argv=None):
             offsets = {27: (runner.held(code, temp=27, coarse=coarse, label="t27") - TAP_V) * 1e3}
             for temp, label in ((-40, "tm40"), (125, "t125")):
                 offsets[temp] = (runner.held(code, temp=temp, label=label) - TAP_V) * 1e3
-            print(f"code_27 = {code}")
-            print(f"code_m40 = {runner.codes['tm40_fine']}")
-            print(f"code_125 = {runner.codes['t125_fine']}")
+            print(f"trim_pattern_27 = {code}")
+            print(f"trim_value_27 = {trim_value(code)}")
+            print(f"trim_pattern_m40 = {runner.codes['tm40_fine']}")
+            print(f"trim_pattern_125 = {runner.codes['t125_fine']}")
             for temp, tag in ((27, "27"), (-40, "m40"), (125, "125")):
                 print(f"offset_{tag}_mv = {offsets[temp]:.4f}")
             print(f"offset_drift_mv = {worst_change(offsets, 27):.4f}")

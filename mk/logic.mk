@@ -1,6 +1,7 @@
 LOGIC_RTL     := logic/adc_cal.sv logic/adc_encode.sv logic/adc_logic.sv
 LOGIC_COSIM   := $(LOGIC_RTL) logic/adc_logic_cosim.sv
 LOGIC_BENCH   := $(LOGIC_COSIM) logic/tb/adc_logic_tb.sv
+LOGIC_WRAPPER := $(LOGIC_COSIM) logic/tb/adc_logic_cosim_tb.sv
 LOGIC_BUILD   := build/logic
 LOGIC_WIDTHS  := 1 15
 IVERILOG      ?= iverilog
@@ -18,18 +19,27 @@ $(LOGIC_BUILD)/adc_logic_tb_%.vvp: $(LOGIC_BENCH)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s adc_logic_tb -P adc_logic_tb.CHANNELS=$* -o $@ $(LOGIC_BENCH)
 
+# the wrapper bench is named apart, since adc_logic_cosim_% would match it too
+$(LOGIC_BUILD)/wrapper_tb_%.vvp: $(LOGIC_WRAPPER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s adc_logic_cosim_tb -P adc_logic_cosim_tb.CHANNELS=$* -o $@ $(LOGIC_WRAPPER)
+
 # both widths run, and their counts add up; a bench that gives no count stops the target
-logic-check: $(foreach channels,$(LOGIC_WIDTHS),$(LOGIC_BUILD)/adc_logic_tb_$(channels).vvp)
+logic-check: $(foreach channels,$(LOGIC_WIDTHS),$(LOGIC_BUILD)/adc_logic_tb_$(channels).vvp $(LOGIC_BUILD)/wrapper_tb_$(channels).vvp)
 	@failures=0; unknown=0; \
 	for channels in $(LOGIC_WIDTHS); do \
 	  log=$(LOGIC_BUILD)/adc_logic_tb_$$channels.log; \
+	  wrapper_log=$(LOGIC_BUILD)/wrapper_tb_$$channels.log; \
 	  $(VVP) -n $(LOGIC_BUILD)/adc_logic_tb_$$channels.vvp > $$log 2>&1 || { cat $$log >&2; exit 1; }; \
+	  $(VVP) -n $(LOGIC_BUILD)/wrapper_tb_$$channels.vvp > $$wrapper_log 2>&1 || { cat $$wrapper_log >&2; exit 1; }; \
 	  found=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
 	  lost=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  mapped=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$wrapper_log); \
 	  if [ -z "$$found" ] || [ -z "$$lost" ]; then echo "no counts from $$log" >&2; exit 1; fi; \
-	  grep -v '^\(failures\|unknown_outputs\|channels\) = ' $$log | grep -v 'finish called' || true; \
-	  echo "$$channels channel(s): $$found failures, $$lost unknown outputs"; \
-	  failures=$$((failures + found)); unknown=$$((unknown + lost)); \
+	  if [ -z "$$mapped" ]; then echo "no count from $$wrapper_log" >&2; exit 1; fi; \
+	  grep -h -v '^\(failures\|unknown_outputs\|channels\) = ' $$log $$wrapper_log | grep -v 'finish called' || true; \
+	  echo "$$channels channel(s): $$found failures, $$lost unknown outputs, $$mapped wrapper failures"; \
+	  failures=$$((failures + found + mapped)); unknown=$$((unknown + lost)); \
 	done; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"

@@ -2,10 +2,14 @@
 REVIEW_OUT := doc/review
 REVIEW_SIM = $(SIGNOFF) sim $(REVIEW)
 RECORD = 2>&1 | tee -a $(REVIEW_OUT)/$@.txt
+CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
+CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
-.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units
+.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
+	review-r16 review-r17 review-crossings review-cal128
 
-review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
+	review-r16 review-r17 review-crossings review-cal128
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -64,12 +68,12 @@ review-r13: logic | $(REVIEW_OUT)
 	cd build/review-r13 && patch -p1 < ../../tests/review/planted_offset.patch && $(MAKE) -s logic \
 	  && $(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 0 2>&1 | tee -a ../../$(REVIEW_OUT)/$@.txt
 
-# power-up: VDD ramps in 1 us, rst_n leaves reset 5 us after VDD reaches 90 %, then calibrate and convert
+# power-up: VDD ramps in 1 us, rst_n leaves reset 1 us after VDD reaches 90 %, then calibrate and convert
 review-s3: all | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(SIGNOFF) sim $(CONFIG) adc_vdd_ramp --corner tt --samples 0 $(RECORD)
 
-# the trim step at the MSB, where both banks exchange their whole switched width, under mismatch
+# the trim steps across the first three decisions, where a bit exchanges every unit below it
 review-s2: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(REVIEW_SIM) slice_msb_step --corner tt $(RECORD)
@@ -81,3 +85,36 @@ review-units: | $(REVIEW_OUT)
 	for corner in tt slow fast; do $(REVIEW_SIM) unit_merge --corner $$corner $(RECORD); done
 	$(REVIEW_SIM) unit_merge --corner tt --samples 16 --seed 1 $(RECORD)
 	$(REVIEW_SIM) unit_merge --corner tt --samples 256 --seed 1001 $(RECORD)
+
+# the whole top in calibration and in conversion at every corner and crossing, and the vin step
+review-r16: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in $(CORNERS_ALL); do $(REVIEW_SIM) adc_op --corner $$corner $(RECORD); done
+	$(REVIEW_SIM) vin_step --corner slow $(RECORD)
+
+# the decision with the converter's own reference and clock buffer, at the slow corner and its crossing
+review-r17: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow --at temp=-40,125 $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow_lowres --at temp=-40,125 $(RECORD)
+
+# each block's shortest bench at the crossings, the slice on its lowest and highest taps
+review-crossings: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in $(CROSSINGS); do \
+	  $(REVIEW_SIM) ladder_check --corner $$corner && \
+	  $(REVIEW_SIM) bias_op --corner $$corner && \
+	  $(SIGNOFF) sim $(CONFIG) bias_start --corner $$corner && \
+	  $(REVIEW_SIM) clock_edge --corner $$corner && \
+	  $(REVIEW_SIM) switch_res --corner $$corner && \
+	  $(REVIEW_SIM) slice_op --corner $$corner && \
+	  $(SIGNOFF) sim $(CONFIG) slice_decide --corner $$corner --at tap_level=0.8125,0.9875 && \
+	  $(SIGNOFF) sim $(CONFIG) slice_noise --corner $$corner --at tap_level=0.8125,0.9875 && \
+	  $(REVIEW_SIM) vin_step --corner $$corner || exit 1; \
+	done $(RECORD)
+	$(REVIEW_SIM) trim_settle --corner slow $(RECORD)
+
+# the residual offset over many more mismatch samples than sign-off runs
+review-cal128: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	$(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 128 --seed 1001 $(RECORD)

@@ -66,7 +66,7 @@ def test_worst_change_in_either_order():
 
 def test_parse_log_reads_code_and_decisions():
     result = slice_search.parse_log(read("good.log"), 1.8)
-    assert result["code"] == 30
+    assert result["code"] == 0b1011110
     assert result["done_at"] == pytest.approx(310.07e-9, rel=1e-4)
     assert result["decisions"] == [(10, False), (11, False), (12, True), (13, True)]
     assert result["cpu_s"] == pytest.approx(59.8296)
@@ -74,7 +74,26 @@ def test_parse_log_reads_code_and_decisions():
 
 def test_parse_log_at_low_supply_keeps_bits():
     text = read("good.log").replace("1.800000e+00", "1.620000e+00")
-    assert slice_search.parse_log(text, 1.62)["code"] == 30
+    assert slice_search.parse_log(text, 1.62)["code"] == 0b1011110
+
+
+def test_six_bit_log_fails():
+    text = "\n".join(line for line in read("good.log").splitlines() if not line.startswith("code_bit6"))
+    with pytest.raises(slice_search.SearchError, match="code_bit6"):
+        slice_search.parse_log(text, 1.8)
+
+
+@pytest.mark.parametrize("pattern, value", [(0b1000000, 32), (0b0111000, 32), (0b0101111, 31), (0b0110000, 24),
+                                            (0b0010000, 8), (0b0001000, 8), (0b1111111, 71),
+                                            (0b0000000, 0), (0b0000001, 1), (0b1011110, 54)])
+def test_trim_value_weights(pattern, value):
+    assert slice_search.trim_value(pattern) == value
+
+
+@pytest.mark.parametrize("pattern", [-1, 128, 255])
+def test_trim_value_refuses_other_widths(pattern):
+    with pytest.raises(slice_search.SearchError):
+        slice_search.trim_value(pattern)
 
 
 @pytest.mark.parametrize("name", ["garbled.log", "no_done.log", "time_behind.log"])

@@ -5,12 +5,12 @@ module adc_logic_tb;
   parameter int CHANNELS = 15;
   parameter int RUNS     = 8;
 
-  localparam int INPUTS  = 3 + CHANNELS + 6*CHANNELS;
-  localparam int OUTPUTS = 6 + 6*CHANNELS + CHANNELS;
+  localparam int INPUTS  = 3 + CHANNELS + 7*CHANNELS;
+  localparam int OUTPUTS = 6 + 7*CHANNELS + CHANNELS;
 
   // sequence of a search, in clock edges after reset release
   localparam int CAL_RISE   = 3;
-  localparam int CAL_CYCLES = 20;
+  localparam int CAL_CYCLES = 22;
   localparam int DONE_DELAY = 4;
   localparam int LOAD_DONE  = CAL_RISE + DONE_DELAY;
   localparam int FIRST_STEP = CAL_RISE + 4;
@@ -19,10 +19,18 @@ module adc_logic_tb;
   localparam int LIMIT      = 50;
   localparam int CONVERSIONS = 120;
 
-  // comparator model in millivolts
-  localparam real LSB      = 12.5;
-  localparam real NOISE    = 0.3;
-  localparam real RAIL     = 50.0;
+  // comparator model in millivolts, trim weights in units of the nominal step
+  localparam real LSB        = 12.5;
+  localparam real NOISE      = 0.3;
+  localparam real RAIL       = 60.0;
+  localparam real UNIT_SIGMA = 0.085;
+  localparam real MIDDLE     = 35.5;
+  localparam real BOW        = 0.1 / 36.0;
+  localparam real SLOPE_MIN  = 0.8;
+
+  localparam logic [6:0] START_PATTERN = 7'b1000000;
+  localparam logic [6:0] LOW_RAIL      = 7'b0000000;
+  localparam logic [6:0] HIGH_RAIL     = 7'b1111111;
 
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
@@ -30,16 +38,17 @@ module adc_logic_tb;
   wire  [0:INPUTS-1]  din;
   wire  [0:OUTPUTS-1] dout;
   logic [CHANNELS-1:0] q = '0;
-  logic [5:0]         trim_in  [CHANNELS];
+  logic [6:0]         trim_in  [CHANNELS];
 
   wire                cal;
   wire                cal_done;
   wire  [3:0]         code;
-  wire  [5:0]         trim     [CHANNELS];
+  wire  [6:0]         trim     [CHANNELS];
   wire  [CHANNELS-1:0] range_flag;
 
   real  offset [CHANNELS];
   real  step   [CHANNELS];
+  real  weight [CHANNELS][7];
   real  vin = 900.0;
   int   seed = 20250101;
   int   failures = 0;
@@ -59,24 +68,32 @@ module adc_logic_tb;
 
   for (genvar k = 0; k < CHANNELS; k++) begin : channel_bits
     assign din[3 + k] = q[k];
-    assign range_flag[k] = dout[6 + 6*CHANNELS + k];
-    for (genvar b = 0; b < 6; b++) begin : trim_bits
-      assign din[3 + CHANNELS + 6*k + b] = trim_in[k][b];
-      assign trim[k][b] = dout[6 + 6*k + b];
+    assign range_flag[k] = dout[6 + 7*CHANNELS + k];
+    for (genvar b = 0; b < 7; b++) begin : trim_bits
+      assign din[3 + CHANNELS + 7*k + b] = trim_in[k][b];
+      assign trim[k][b] = dout[6 + 7*k + b];
     end
   end
 
   adc_logic_cosim #(.CHANNELS(CHANNELS)) dut (
-    .control        (din[0:2]),
-    .q              (din[3 +: CHANNELS]),
-    .trim_in_low    (din[3 + CHANNELS +: 2*CHANNELS]),
-    .trim_in_middle (din[3 + 3*CHANNELS +: 2*CHANNELS]),
-    .trim_in_high   (din[3 + 5*CHANNELS +: 2*CHANNELS]),
-    .status         (dout[0:5]),
-    .trim_low       (dout[6 +: 2*CHANNELS]),
-    .trim_middle    (dout[6 + 2*CHANNELS +: 2*CHANNELS]),
-    .trim_high      (dout[6 + 4*CHANNELS +: 2*CHANNELS]),
-    .range_flag     (dout[6 + 6*CHANNELS +: CHANNELS])
+    .control    (din[0:2]),
+    .q          (din[3 +: CHANNELS]),
+    .trim_in_0  (din[3 + CHANNELS +: CHANNELS]),
+    .trim_in_1  (din[3 + 2*CHANNELS +: CHANNELS]),
+    .trim_in_2  (din[3 + 3*CHANNELS +: CHANNELS]),
+    .trim_in_3  (din[3 + 4*CHANNELS +: CHANNELS]),
+    .trim_in_4  (din[3 + 5*CHANNELS +: CHANNELS]),
+    .trim_in_5  (din[3 + 6*CHANNELS +: CHANNELS]),
+    .trim_in_6  (din[3 + 7*CHANNELS +: CHANNELS]),
+    .status     (dout[0:5]),
+    .trim_0     (dout[6 +: CHANNELS]),
+    .trim_1     (dout[6 + CHANNELS +: CHANNELS]),
+    .trim_2     (dout[6 + 2*CHANNELS +: CHANNELS]),
+    .trim_3     (dout[6 + 3*CHANNELS +: CHANNELS]),
+    .trim_4     (dout[6 + 4*CHANNELS +: CHANNELS]),
+    .trim_5     (dout[6 + 5*CHANNELS +: CHANNELS]),
+    .trim_6     (dout[6 + 6*CHANNELS +: CHANNELS]),
+    .range_flag (dout[6 + 7*CHANNELS +: CHANNELS])
   );
 
   always #5 clk = ~clk;
@@ -97,18 +114,66 @@ module adc_logic_tb;
     tap = 800.0 + (k + 1) * LSB;
   endfunction
 
-  // threshold shift of a code, monotonic and bowed by up to 20 % of the step
-  function automatic real trim_shift(input int k, input int value);
-    real x;
-    x = value - 31.5;
-    trim_shift = step[k] * x * (1.0 + 0.1 * x / 32.0);
+  function automatic int units(input int b);
+    case (b)
+      6:       units = 32;
+      5:       units = 16;
+      3, 4:    units = 8;
+      2:       units = 4;
+      1:       units = 2;
+      default: units = 1;
+    endcase
   endfunction
 
-  function automatic int predicted(input int k);
-    predicted = 0;
-    for (int value = 0; value < 64; value++)
-      if (trim_shift(k, value) <= offset[k])
-        predicted = value;
+  // nominal value of a pattern, for messages only
+  function automatic int nominal(input logic [6:0] pattern);
+    nominal = 0;
+    for (int b = 0; b < 7; b++)
+      if (pattern[b]) nominal += units(b);
+  endfunction
+
+  // value of a pattern with the channel's own weights
+  function automatic real value(input int k, input logic [6:0] pattern);
+    value = 0.0;
+    for (int b = 0; b < 7; b++)
+      if (pattern[b]) value += weight[k][b];
+  endfunction
+
+  // threshold shift, monotonic, its slope bowed by up to 20 % about the middle of the range
+  function automatic real trim_shift(input int k, input logic [6:0] pattern);
+    real x;
+    x = value(k, pattern) - MIDDLE;
+    trim_shift = step[k] * x * (1.0 + BOW * x);
+  endfunction
+
+  // value at which the shift cancels the offset, held to the trim range
+  function automatic real target(input int k);
+    real discriminant;
+    real root;
+    discriminant = 1.0 + 4.0 * BOW * offset[k] / step[k];
+    if (discriminant <= 0.0)
+      target = 0.0;
+    else begin
+      root = MIDDLE + (-1.0 + $sqrt(discriminant)) / (2.0 * BOW);
+      target = root < 0.0 ? 0.0 : root;
+    end
+    if (target > value(k, HIGH_RAIL)) target = value(k, HIGH_RAIL);
+  endfunction
+
+  // a search that is right to within the noise ends short of its target by at most the largest
+  // excess of a weight over the bits below it, plus that noise seen through the flattest slope
+  function automatic real excess(input int k);
+    real below;
+    below = 0.0;
+    excess = 0.0;
+    for (int b = 0; b < 7; b++) begin
+      if (weight[k][b] - below > excess) excess = weight[k][b] - below;
+      below += weight[k][b];
+    end
+  endfunction
+
+  function automatic real gaussian();
+    gaussian = $dist_normal(seed, 0, 100000) / 100000.0;
   endfunction
 
   function automatic int encode(input logic [CHANNELS-1:0] levels);
@@ -173,14 +238,19 @@ module adc_logic_tb;
     if (cal !== 1'b0 || cal_done !== 1'b0 || code !== 4'd0 || range_flag !== '0)
       fail({"outputs not at reset values ", when});
     for (int k = 0; k < CHANNELS; k++)
-      if (trim[k] !== 6'd32)
-        fail($sformatf("channel %0d trim %0d in reset %s", k, trim[k], when));
+      if (trim[k] !== START_PATTERN)
+        fail($sformatf("channel %0d trim %b in reset %s", k, trim[k], when));
   endtask
 
   task automatic draw_model(input int run);
     for (int k = 0; k < CHANNELS; k++) begin
       step[k]   = uniform(0.85, 1.25);
       offset[k] = uniform(-28.0, 28.0);
+      for (int b = 0; b < 7; b++) begin
+        weight[k][b] = units(b);
+        for (int unit = 0; unit < units(b); unit++)
+          weight[k][b] += UNIT_SIGMA * gaussian();
+      end
       if ((k + run) % 7 == 3) offset[k] = RAIL;
       if ((k + run) % 7 == 5) offset[k] = -RAIL;
       trim_in[k] = $random(seed);
@@ -227,8 +297,8 @@ module adc_logic_tb;
       if (cal_done === 1'b1 && done == 0) done = edge_count;
       if (edge_count < FIRST_STEP)
         for (int k = 0; k < CHANNELS; k++)
-          if (trim[k] !== 6'd32)
-            fail($sformatf("channel %0d trim %0d before the search", k, trim[k]));
+          if (trim[k] !== START_PATTERN)
+            fail($sformatf("channel %0d trim %b before the search", k, trim[k]));
       if (fall != 0 && cal === 1'b1)
         fail("cal high again after the search");
     end
@@ -241,16 +311,19 @@ module adc_logic_tb;
     if (done == 0 || done > LIMIT)
       fail($sformatf("cal_done at edge %0d, limit %0d", done, LIMIT));
     for (int k = 0; k < CHANNELS; k++) begin
-      int expected;
-      int found;
-      expected = predicted(k);
-      found = trim[k];
-      if (found > expected + 1 || found < expected - 1)
-        fail($sformatf("run %0d channel %0d code %0d, model %0d", run, k, found, expected));
-      if ((offset[k] >= RAIL && found != 63) || (offset[k] <= -RAIL && found != 0))
-        fail($sformatf("run %0d channel %0d code %0d off the rail", run, k, found));
-      if (range_flag[k] !== (found == 0 || found == 63))
-        fail($sformatf("run %0d channel %0d code %0d flag %b", run, k, found, range_flag[k]));
+      logic [6:0] found;
+      real        noise;
+      real        residual;
+      found    = trim[k];
+      noise    = NOISE / (SLOPE_MIN * step[k]);
+      residual = target(k) - value(k, found);
+      if (residual < -noise || residual > excess(k) + noise)
+        fail($sformatf("run %0d channel %0d trim %b (%0d), residual %.2f steps, limits %.2f and %.2f",
+                       run, k, found, nominal(found), residual, -noise, excess(k) + noise));
+      if ((offset[k] >= RAIL && found !== HIGH_RAIL) || (offset[k] <= -RAIL && found !== LOW_RAIL))
+        fail($sformatf("run %0d channel %0d trim %b off the rail", run, k, found));
+      if (range_flag[k] !== (found === LOW_RAIL || found === HIGH_RAIL))
+        fail($sformatf("run %0d channel %0d trim %b flag %b", run, k, found, range_flag[k]));
     end
   endtask
 
@@ -259,8 +332,8 @@ module adc_logic_tb;
     int done;
     done = 0;
     draw_model(run);
-    trim_in[0] = 6'd0;
-    if (CHANNELS > 1) trim_in[CHANNELS-1] = 6'd63;
+    trim_in[0] = LOW_RAIL;
+    if (CHANNELS > 1) trim_in[CHANNELS-1] = HIGH_RAIL;
     start(1'b1);
     for (int edge_count = 1; edge_count <= LIMIT + CONVERSIONS; edge_count++) begin
       @(posedge clk);
@@ -271,7 +344,7 @@ module adc_logic_tb;
       if (cal_done === 1'b1 && done == 0) done = edge_count;
       for (int k = 0; k < CHANNELS; k++)
         if (edge_count >= CAL_RISE && trim[k] !== trim_in[k])
-          fail($sformatf("channel %0d trim %0d, trim_in %0d", k, trim[k], trim_in[k]));
+          fail($sformatf("channel %0d trim %b, trim_in %b", k, trim[k], trim_in[k]));
       if (range_flag !== '0)
         fail("range flag without a search");
     end
@@ -285,7 +358,9 @@ module adc_logic_tb;
     for (int k = 0; k < CHANNELS; k++) begin
       offset[k] = 0.0;
       step[k] = 1.0;
-      trim_in[k] = 6'd0;
+      trim_in[k] = LOW_RAIL;
+      for (int b = 0; b < 7; b++)
+        weight[k][b] = units(b);
     end
     search(0, 0);
     search(1, CAL_RISE + 9);

@@ -1,0 +1,20 @@
+EXTRACT_BUILD := build/layout
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: extract
+
+extract: $(EXTRACT_BUILD)/slice_own.spice
+
+# magic stops a script at its first error, then reads stdin and exits 0, so stdin is closed and the
+# netlist is looked for afterwards
+$(EXTRACT_BUILD)/slice_magic.spice: build/layout/slice.gds layout/extract.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	EXTRACT_LAYOUT=$< EXTRACT_CELL=slice EXTRACT_NETLIST=$@ \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(EXTRACT_BUILD)/extract.log 2>&1 \
+	  || { tail -n 20 $(EXTRACT_BUILD)/extract.log >&2; exit 1; }
+	@test -s $@ || { echo "no netlist from magic, see $(EXTRACT_BUILD)/extract.log" >&2; exit 1; }
+
+$(EXTRACT_BUILD)/slice_own.spice: $(EXTRACT_BUILD)/slice_magic.spice scripts/merge_units.py analog/slice.sp
+	$(PYTHON) scripts/merge_units.py $< $@

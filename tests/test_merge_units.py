@@ -1,0 +1,124 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "merge_units"
+SCRIPT = ROOT / "scripts" / "merge_units.py"
+
+
+def run(case, output, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(output), *options],
+                          capture_output=True, text=True)
+
+
+def slice_ports():
+    for line in (ROOT / "analog" / "slice.sp").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "slice"]:
+            return fields[2:]
+    raise AssertionError("no .subckt slice in analog/slice.sp")
+
+
+def merged(case, tmp_path):
+    output = tmp_path / "own.spice"
+    result = run(case, output)
+    assert result.returncode == 0, result.stderr
+    summary = dict(line.split(" = ") for line in result.stdout.splitlines())
+    lines = [line for line in output.read_text().splitlines() if line and not line.startswith("*")]
+    return summary, lines
+
+
+def instances(lines):
+    found = {}
+    for line in lines:
+        if line[0] in "Xx":
+            fields = line.split()
+            nodes = [field for field in fields[1:] if "=" not in field]
+            parameters = dict(field.split("=") for field in fields if "=" in field)
+            found[fields[0]] = (nodes, parameters)
+    return found
+
+
+def test_four_units_known_answer(tmp_path):
+    summary, lines = merged("four_units.spice", tmp_path)
+    assert summary == {"devices_in": "5", "instances_out": "2", "capacitors": "6",
+                       "capacitance_ff": "1.1730"}
+    assert lines[0] == ".subckt slice " + " ".join(slice_ports())
+    assert lines[-1] == ".ends slice"
+
+    devices = instances(lines)
+    assert sorted(devices) == ["X0", "X4"]
+    nodes, parameters = devices["X0"]
+    assert nodes == ["outp", "outp", "s6", "vdd", "sky130_fd_pr__pfet_01v8"]
+    assert parameters["m"] == "4" and parameters["mult"] == "4"
+    assert float(parameters["w"]) == 0.6 and float(parameters["l"]) == 0.21
+    # outp side of every unit against the s6 side, with two units drawn the other way round
+    assert float(parameters["ad"]) == pytest.approx(0.087, abs=1e-9)
+    assert float(parameters["pd"]) == pytest.approx(0.89, abs=1e-9)
+    assert float(parameters["as"]) == pytest.approx(0.1305, abs=1e-9)
+    assert float(parameters["ps"]) == pytest.approx(1.335, abs=1e-9)
+
+    assert devices["X4"] == (["tail", "nbias", "vss", "vss", "sky130_fd_pr__nfet_01v8"],
+                             {"ad": "1.16", "pd": "8.58", "as": "1.16", "ps": "8.58", "w": "4", "l": "1"})
+    capacitors = [line for line in lines if line[0] in "Cc"]
+    assert capacitors == ["C0 outp s6 0.77666f", "C1 outp vdd 0.15415f", "C2 tail nbias 0",
+                          "C3 s6 vdd 0.0597f", "C4 outp VSUBS 0.10897f", "C5 tail VSUBS 0.0735f"]
+
+
+@pytest.mark.parametrize("case, first", [("groups_3_5.spice", "s3"), ("groups_5_3.spice", "s5")])
+def test_unequal_groups_either_order(tmp_path, case, first):
+    summary, lines = merged(case, tmp_path)
+    assert summary["devices_in"] == "8" and summary["instances_out"] == "2"
+    assert summary["capacitors"] == "4" and summary["capacitance_ff"] == "0.9120"
+
+    counts = {}
+    order = []
+    for nodes, parameters in instances(lines).values():
+        assert parameters["m"] == parameters["mult"]
+        source = ({nodes[0], nodes[2]} - {"outn"}).pop()
+        counts[source] = int(parameters["m"])
+        order.append(source)
+    assert counts == {"s3": 3, "s5": 5}
+    assert order[0] == first
+
+
+def test_swapped_units_keep_areas_by_node(tmp_path):
+    summary, lines = merged("swapped.spice", tmp_path)
+    assert summary["devices_in"] == "3" and summary["instances_out"] == "1"
+    (nodes, parameters), = instances(lines).values()
+    assert nodes[:4] == ["on", "op", "dn", "vss"]
+    assert parameters["m"] == "3" and parameters["mult"] == "3"
+    assert float(parameters["ad"]) == pytest.approx(0.1, abs=1e-9)
+    assert float(parameters["pd"]) == pytest.approx(0.9, abs=1e-9)
+    assert float(parameters["as"]) == pytest.approx(0.3, abs=1e-9)
+    assert float(parameters["ps"]) == pytest.approx(2.1, abs=1e-9)
+
+
+def test_devices_that_differ_stay_apart(tmp_path):
+    summary, lines = merged("distinct.spice", tmp_path)
+    assert summary["devices_in"] == "7" and summary["instances_out"] == "7"
+    for nodes, parameters in instances(lines).values():
+        assert "m" not in parameters and "mult" not in parameters
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_line.spice", "unknown line"),
+    ("missing_size.spice", "has no l"),
+    ("truncated.spice", "has no w"),
+    ("bad_value.spice", "cannot read the value"),
+    ("missing_port.spice", "lacks the port(s) clk"),
+    ("extra_port.spice", "not in slice: VSUBS"),
+    ("no_subcircuit.spice", "outside the subcircuit"),
+    ("empty.spice", "no subcircuit"),
+    ("absent.spice", "cannot read"),
+])
+def test_bad_input_fails(tmp_path, case, message):
+    output = tmp_path / "own.spice"
+    result = run(case, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+

@@ -4,7 +4,7 @@ The logic calibrates the fifteen comparator slices at start-up and then turns th
 
 | Module | Content |
 |---|---|
-| adc_cal | Reset synchroniser, start-up sequencer, one successive-approximation search per channel with majority votes, trim override |
+| adc_cal | Reset synchroniser, start-up sequencer, one search of the 7-bit trim per channel with majority votes, trim override |
 | adc_encode | Thermometer register, three-input majority bubble correction, count of ones, output register |
 | adc_logic | Top of the logic, with the falling-edge register that samples q |
 | adc_logic_cosim | Wrapper for ngspice d_cosim with the co-simulation bit order |
@@ -16,15 +16,21 @@ The logic calibrates the fifteen comparator slices at start-up and then turns th
 | clk | in | 1 | 100 MHz clock. q is sampled on the falling edge, every other register uses the rising edge |
 | rst_n | in | 1 | Asynchronous reset, active low, released through two flops |
 | trim_load | in | 1 | High through reset release: trim is loaded from trim_in and no search runs |
-| trim_in | in | 6*CHANNELS | Override codes, channel k on trim_in[6k+5:6k] |
+| trim_in | in | 7*CHANNELS | Override patterns, channel k on trim_in[7k+6:7k] |
 | q | in | CHANNELS | Latch decisions, q[k] from channel k (channel 0 is slice 1, the lowest tap) |
 | cal | out | 1 | High while the slice inputs must sit on their taps |
-| trim | out | 6*CHANNELS | Trim codes, channel k on trim[6k+5:6k], bit 5 the MSB, reset value 32 |
+| trim | out | 7*CHANNELS | Trim patterns, channel k on trim[7k+6:7k], reset pattern 1000000 |
 | cal_done | out | 1 | High from the first cycle whose code comes from vin |
 | code | out | 4 | Number of slices above threshold, 0 until cal_done |
-| range_flag | out | CHANNELS | The search of channel k ended at 0 or 63 |
+| range_flag | out | CHANNELS | The search of channel k ended at 0000000 or 1111111 |
 
 Every output is registered. CHANNELS is 15 for the converter and 1 for the slice benches.
+
+Each slice's trim banks weigh the seven bits in load units as follows. Bits 4 and 3 carry the same weight, so the trim is carried as a bit pattern everywhere and its weighted value (0 to 71) is used only in messages.
+
+| Bit | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|
+| Units | 32 | 16 | 8 | 8 | 4 | 2 | 1 |
 
 ## Calibration sequence
 
@@ -33,19 +39,21 @@ Edges are the rising edges of clk counted from the release of rst_n.
 | Edge | Event |
 |---|---|
 | 1, 2 | Synchroniser releases the internal reset |
-| 3 | cal rises, or with trim_load high the codes are taken from trim_in |
-| 5 | Bit 5 is on trial (the reset code 32 already has it set) |
-| 7, 9, 11, 13 | Bits 5, 4, 3 and 2 are decided on one vote each, and the next bit is set on trial |
-| 17 | Bit 1 is decided on three votes |
-| 23 | Bit 0 is decided on five votes, and cal falls |
-| 24 | range_flag is set for a code at 0 or 63 |
-| 27 | cal_done rises with the first valid code |
+| 3 | cal rises, or with trim_load high the patterns are taken from trim_in |
+| 5 | Bit 6 is on trial (the reset pattern 1000000 already has it set) |
+| 7, 9, 11, 13, 15 | Bits 6, 5, 4, 3 and 2 are decided on one vote each, and the next bit is set on trial |
+| 19 | Bit 1 is decided on three votes |
+| 25 | Bit 0 is decided on five votes, and cal falls |
+| 26 | range_flag is set for a pattern 0000000 or 1111111 |
+| 29 | cal_done rises with the first valid code |
 
-With trim_load high, cal never rises and cal_done rises at edge 7. The whole search takes 27 cycles (0.27 us at 100 MHz), against the specification's 1 us and its 0.5 us stretch row.
+With trim_load high, cal never rises and cal_done rises at edge 7. The whole search takes 29 cycles (0.29 us at 100 MHz), against the specification's 1 us and its 0.5 us stretch row.
 
-A bit on trial is set at one edge and the latch decides at the next, so the preamplifier settles for a full cycle. The decision of the latch that fires at edge n is sampled at the falling edge that follows and counts at edge n + 1. The bit is cleared when the majority of its votes says q = 1, because the threshold then lies below the tap and the code is too high. Bits 1 and 0 take several votes because the residue is then within the comparator noise of zero. After cal falls, two cycles let vin and the preamplifier settle and two more fill the thermometer and output registers, so code[3:0] is held at 0 until the edge at which cal_done rises.
+A bit on trial is set at one edge and the latch decides at the next, so the preamplifier settles for a full cycle. The decision of the latch that fires at edge n is sampled at the falling edge that follows and counts at edge n + 1. The bit is cleared when the majority of its votes says q = 1, because the threshold then lies below the tap and the trim is too high. Bits 1 and 0 take several votes because the residue is then within the comparator noise of zero. After cal falls, two cycles let vin and the preamplifier settle and two more fill the thermometer and output registers, so code[3:0] is held at 0 until the edge at which cal_done rises.
 
-A code that ends at 0 or 63 is kept and flagged, since the offset is then beyond the trim range. Codes loaded through trim_load set no flag.
+The search tests the bits in order from bit 6 to bit 0, as a binary search would. Because the bits below each of bits 6, 5 and 4 outweigh it by 7 units, a wrong decision on one of these bits, from noise or from a random error of the exchanged weights, is taken back by the bits that follow.
+
+A search that ends at 0000000 or 1111111 is kept and flagged, since the offset is then beyond the trim range. A pattern of weighted value 63 is not flagged, and patterns loaded through trim_load set no flag.
 
 ## Co-simulation
 
@@ -57,17 +65,26 @@ The wrapper presents one input vector and one output vector to d_cosim.
 | 1 | rst_n |
 | 2 | trim_load |
 | 3 + k | q[k], k < CHANNELS |
-| 3 + CHANNELS + i | trim_in[i], i < 6*CHANNELS |
+| 3 + CHANNELS + i | trim_in[i], i < 7*CHANNELS |
 
 | d_cosim output | Signal |
 |---|---|
 | 0 | cal |
 | 1 | cal_done |
 | 2 + j | code[j], j < 4 |
-| 6 + i | trim[i], i < 6*CHANNELS |
-| 6 + 6*CHANNELS + k | range_flag[k] |
+| 6 + i | trim[i], i < 7*CHANNELS |
+| 6 + 7*CHANNELS + k | range_flag[k] |
 
-The Icarus interface of ngspice 45 carries at most 32 bits a port, so the Verilog ports of the wrapper are pieces of these vectors (control, q, three thirds of trim_in, status, three thirds of trim, range_flag), declared with ascending ranges in vector order. d_cosim numbers the bits across ports in declaration order, which gives exactly the indices above for both widths.
+The Icarus interface of ngspice 45 carries at most 32 bits a port, so the Verilog ports of the wrapper are contiguous pieces of these vectors, declared in vector order with ascending ranges. trim_in and trim are each cut into seven pieces of CHANNELS bits, so no port is wider than 15 bits at either width. d_cosim numbers the bits across ports in declaration order and from the left end of each port, which gives exactly the indices above.
+
+| Port | Width | Bits |
+|---|---|---|
+| control | 3 | clk, rst_n, trim_load |
+| q | CHANNELS | q[0] to q[CHANNELS-1] |
+| trim_in_0 to trim_in_6 | CHANNELS each | trim_in_p holds trim_in[p*CHANNELS] to trim_in[p*CHANNELS+CHANNELS-1] |
+| status | 6 | cal, cal_done, code[0] to code[3] |
+| trim_0 to trim_6 | CHANNELS each | trim_p holds trim[p*CHANNELS] to trim[p*CHANNELS+CHANNELS-1] |
+| range_flag | CHANNELS | range_flag[0] to range_flag[CHANNELS-1] |
 
 `make logic` builds build/logic/adc_logic_cosim_1.vvp and build/logic/adc_logic_cosim_15.vvp. A deck loads one with:
 
@@ -81,21 +98,27 @@ The delay of d_cosim and the bridge delays default to 1 ns and must be set. Icar
 
 ## Verification
 
-`make logic-check` runs the testbench in logic/tb at both widths. A behavioural model of the comparators drives q, with a random offset for each channel, a trim law that is monotonic but bowed by up to 20 % of its step, and uniform noise of 0.3 mV on every decision. The model needs two cycles after a change of cal before its input sits on the tap or on vin, and it returns random decisions in between. The latch output changes 2.5 ns after the rising edge.
+`make logic-check` runs the two testbenches in logic/tb at both widths.
+
+In logic/tb/adc_logic_tb.sv a behavioural model of the comparators drives q. Every channel has a random offset within 28 mV and a random step of 0.85 to 1.25 mV a unit, and some channels sit 60 mV off, beyond the trim range. Every unit of every bit also carries a fixed random weight error of 0.085 steps rms, so an exchange of n units against n - 1 has a sigma of about 0.12 sqrt(n) steps. For the exchange from 31 to 32 of the former 6-bit trim this gives 0.67 steps, against the 1.10 mV rms at a 1.5 mV step (0.73 steps) measured on the transistors. The threshold shift of a pattern follows the weighted value with these errors, bowed so that its slope varies by up to 20 % over the range. Every decision has uniform noise of 0.3 mV. The model needs two cycles after a change of cal before its input sits on the tap or on vin, and it returns random decisions in between. The latch output changes 2.5 ns after the rising edge.
+
+The search result is judged by its residual r, the value at which the model's shift cancels the offset (held to the trim range) less the value of the final pattern, both with the channel's own weights and in steps. A search that decides every bit correctly to within the noise ends with -n <= r <= g + n. Here n is the 0.3 mV noise divided by the flattest slope of the law (0.8 of the step), and g is the largest excess of a bit's weight over the sum of the bits below it, bit 0 included, which is about one step. Over 100 seeds at 15 channels the residuals lay between -0.33 and 1.64 steps, against lower limits of -0.44 to -0.30 and upper limits of 1.29 to 2.55 steps.
 
 | Check | Condition |
 |---|---|
-| Search result | Every code within one of the model's prediction |
-| Start codes | Every code 32 in reset and until bit 5 is decided |
-| Sequence | cal rises at edge 3, stays high 20 cycles, cal_done 4 cycles after cal falls, before edge 50 |
+| Search result | Every residual within its limits |
+| Start patterns | Every trim 1000000 in reset and until bit 6 is decided |
+| Sequence | cal rises at edge 3, stays high 22 cycles, cal_done 4 cycles after cal falls, before edge 50 |
 | Conversion | On every cycle with cal_done high, the first included, code equals the bubble-corrected count of the decisions two cycles earlier, and those decisions were taken on vin |
 | Held code | code is 0 on every cycle with cal_done low |
 | Override | With trim_load through release, cal never rises, trim equals trim_in, no range_flag, cal_done at edge 7 |
-| Range flags | Channels with an offset beyond the trim range end at 0 or 63 and are flagged, and no other channel is |
+| Range flags | Channels with an offset beyond the trim range end at 0000000 or 1111111, and a channel is flagged exactly when its pattern is one of these two |
 | Reset | Reset in the middle of a search returns every output to its reset value at once, and the next search passes |
 | Unknowns | Every output bit is sampled at every falling edge from time 0 and counted when x or z |
 
-The target prints `failures = N` and `unknown_outputs = N`, summed over both widths, and exits non-zero only when a bench cannot be built or gives no count. A copy with tests/faults/search_polarity.patch applied gives 164 failures.
+logic/tb/adc_logic_cosim_tb.sv connects the wrapper by port position to flat din and dout vectors, as d_cosim numbers them. With trim_load high through every release, it walks a one and then a zero through every bit of trim_in and checks trim_in and trim inside adc_logic and every trim bit of dout. It then raises 0 to CHANNELS of the q bits as a thermometer and checks the code bits of dout.
+
+The target prints `failures = N`, the failures of both testbenches, and `unknown_outputs = N`, both summed over both widths. It exits non-zero only when a bench cannot be built or gives no count. A copy with tests/faults/search_polarity.patch applied gives 164 failures.
 
 ## Implementation
 
