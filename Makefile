@@ -12,6 +12,7 @@ export TMPDIR ?= /tmp
 CORES ?= $(shell awk -v cpus=$$(nproc) '/^MemTotal/ { n = int($$2 / 1500000); if (n > cpus) n = cpus; if (n < 1) n = 1; print n }' /proc/meminfo)
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all netlist sim test unit pending signoff clean
 
@@ -39,6 +40,7 @@ pending:
 test: all unit pending signoff
 
 include mk/review.mk
+include mk/extract.mk
 
 clean:
 	rm -rf build

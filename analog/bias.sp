@@ -49,5 +49,4 @@ xd1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xd2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pgate runs along fourteen pmos units
-cwire_pgate pgate vss 7f
 .ends bias

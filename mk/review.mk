@@ -77,7 +77,7 @@ review-s3: all | $(REVIEW_OUT)
 review-s2: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(REVIEW_SIM) slice_msb_step --corner tt $(RECORD)
-	$(REVIEW_SIM) slice_msb_step --corner tt --samples 16 --seed 1 $(RECORD)
+	$(REVIEW_SIM) slice_msb_step --corner tt --samples 16 --seed 1 -j $(CORES) $(RECORD)
 
 # a trim bit as one instance with m and mult against the same number of separate units
 review-units: | $(REVIEW_OUT)
@@ -117,4 +117,4 @@ review-crossings: | $(REVIEW_OUT)
 # the residual offset over many more mismatch samples than sign-off runs
 review-cal128: logic | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
-	$(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 128 --seed 1001 $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 128 --seed 1001 -j $(CORES) $(RECORD)
