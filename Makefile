@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
+SLICE_CONFIG := signoff/slice.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
@@ -16,7 +17,7 @@ include mk/layout.mk
 
 .PHONY: all netlist sim test unit pending signoff clean
 
-all: netlist logic
+all: netlist logic layout extract
 
 netlist: analog/adc.sp
 
@@ -31,7 +32,9 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn slice first, the short one; the converter's last line is the project's verdict
 signoff: all
+	$(SIGNOFF) run -j $(CORES) $(SLICE_CONFIG)
 	$(SIGNOFF) run -j $(CORES) $(CONFIG)
 
 pending:

@@ -115,3 +115,53 @@ Second review
      - blocking
      - The band is centred on the conducting current from a separate operating point, which must exceed 10 uA. The time is the last entry into the band, and a run that ends outside it fails.
      - The tests of meas/startup.py include a reference at leakage. With the start-up device removed the bench reads 1000 us at tt and slow. At fast the reference starts on leakage alone.
+
+Review after the first build
+----------------------------
+
+The build that met every transistor row on the schematic was read against the specification once more. The findings below were worked through with the project's own runs. Figures are from the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R16
+     - With vin at 0 V during calibration, the vin-side native of every T-switch conducts from the tap through the midpoint into vin. The middle taps sag by 24 mV at slow and 108 mV at fast, so each slice is trimmed up to 8.7 LSB below the common mode at which it converts.
+     - blocking
+     - The midpoint is pulled to VDD by a pfet_01v8 0.84/0.15 um gated by calb while cal is high, in place of the native device to the tap (doc/notes/calibration-ladder-load.md). The leak now comes from the supply, and the vin pin sources it.
+     - ``review-r16`` (adc_op, the whole top's operating point): at tt, slow, fast and the four crossings every tap stays within 0.07 uV of its conversion value, with vin at 0 V and at VDD. The vin pin sources 0.62, 0.24 and 1.08 mA at tt, slow and fast with vin at 0 V, and under 1 uA with vin at VDD or in conversion (datasheet). A full-window vin step at a falling edge (vin_step, slow, highest tap) is within 0.23 mV at the next rising edge.
+   * - R17
+     - slice_decide, slice_noise, slice_op and clk_to_q fed nbias from a behavioural current, which ignored the resistor corner.
+     - serious
+     - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing, on the lowest and highest taps.
+     - ``review-r17`` and ``review-crossings``: decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The extracted slice misses the row (below, and doc/notes/slice-latch-drawn-speed.md).
+   * - R18
+     - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
+     - high
+     - Seven bits a bank with weights 32, 16, 8, 8, 4, 2, 1, a 7-bit search from the reset pattern 1000000, range flags at 0000000 and 1111111, and co-simulation ports of CHANNELS bits, one a bit position (logic/README.md, doc/notes/slice-trim-redundant-bit.md).
+     - ``review-r7`` (logic-check): 0 failures at both widths, including the wrapper bench that walks a one and a zero through every trim bit; 164 failures with the planted polarity fault. ``review-s2``: the steps across the first three decisions at tt over 16 samples run from -1.675 to 3.975 mV (bit 6), -0.525 to 4.175 mV (bit 5) and -0.075 to 3.075 mV (bit 4), all within the 7 units of redundancy below them. slice_cal over 16 samples: at most 0.825, 0.875 and 1.025 mV at tt, slow and fast.
+   * - R19
+     - A ladder segment with half its units fails sndr only near the ladder ends.
+     - medium
+     - The planted fault halves the bottom segment.
+     - Not run: the model is not built yet.
+   * - R20
+     - A flat extraction of the drawn slice brings back one model copy per drawn device.
+     - serious
+     - scripts/merge_units.py merges each group of identical parallel units of Magic's extraction into one instance with m and mult (``make extract``, tests in tests/test_merge_units.py).
+     - The merged slice has 90 instances against 461 in Magic's flat extraction, and keeps 99.8 % of Magic's capacitance; signoff's lvs and pex pass on it. The converter does not simulate it yet, since the drawn slice misses decision_time, so no whole-converter run on it was made.
+   * - R21
+     - The CI time budget was low.
+     - low
+     - slice_trim left the sign-off configuration, the power-up wait is 1 us (ten times the measured start-up), the long runs start first, and the CPU-time lines of every deck are one included file.
+     - The wall time of the last CI run is given in the README.
+   * - R22
+     - The logic's power was taken at the flow's default activity.
+     - margin
+     - Not done yet: report_power with the activity of a conversion.
+     - Not run.

@@ -734,25 +734,33 @@ rect nwell -10.0 [expr {([row_bottom latch_n] + [row_top latch_p]) / 2.0}] \
     10.0 [expr {[row_bottom latch_taps_p] - 0.4}]
 
 # ports, on the metal3 column of a net or else on its first track
+# the preamplifier's inputs and outputs get labels too, so that benches can probe them by name
 
-set ports {vin tap tapn cal t0 t1 t2 t3 t4 t5 t6 clk nbias q vdd vss}
-set index 1
-foreach net $ports {
+proc net_label {net} {
+    global column rows row track vias
+    set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
     if {[info exists column($net)]} {
-        set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
         set x $column($net)
         set y $track($name,$net)
         box values [grid [expr {$x - 0.17}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.17}]]um [grid [expr {$y + 0.15}]]um
         label $net c metal3
     } else {
-        set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
         set x [lindex $vias($name,$net) 0]
         set y $track($name,$net)
         box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
         label $net c metal2
     }
+}
+
+set ports {vin tap tapn cal t0 t1 t2 t3 t4 t5 t6 clk nbias q vdd vss}
+set index 1
+foreach net $ports {
+    net_label $net
     port make $index
     incr index
+}
+foreach net {inp inn outp outn} {
+    net_label $net
 }
 
 select top cell

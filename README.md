@@ -1,6 +1,6 @@
 # emendflash: 4-bit windowed flash ADC on SKY130
 
-emendflash is a 4-bit flash ADC for the error voltage of a digitally controlled buck converter. It converts at 100 MS/s over a window of 0.8 to 1.0 V around the 0.9 V set point, so one LSB is 12.5 mV. Fifteen comparator slices compare the input with the taps of a res_high_po ladder. An LSB is smaller than the raw offset of a small fast comparator, so at reset release every slice calibrates its own offset. Its input is switched to its own tap, and a 6-bit search sets the ratio of the two diode-connected loads of its preamplifier. The trim therefore acts inside the input pair's device law, and it scales with the pair's Id/gm over temperature.
+emendflash is a 4-bit flash ADC for the error voltage of a digitally controlled buck converter. It converts at 100 MS/s over a window of 0.8 to 1.0 V around the 0.9 V set point, so one LSB is 12.5 mV. Fifteen comparator slices compare the input with the taps of a res_high_po ladder. An LSB is smaller than the raw offset of a small fast comparator, so at reset release every slice calibrates its own offset. Its input is switched to its own tap, and a 7-bit search sets the ratio of the two diode-connected loads of its preamplifier. The trim weights are 32, 16, 8, 8, 4, 2 and 1 units, so the bits below each large decision can recover the random error of its unit exchange. The trim therefore acts inside the input pair's device law, and it scales with the pair's Id/gm over temperature.
 
 The analog blocks are transistor-level ngspice netlists on the sky130A kit. The calibration and encoding logic is synthesisable SystemVerilog for sky130_fd_sc_hd, co-simulated with the circuit through ngspice's d_cosim and Icarus Verilog.
 
@@ -8,7 +8,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
  VREFP -[50R]- ladder ------ tap15 ... tap1 ------ VREFN -[50R]
                   |             |          |
  VIN -[50R]-------+---> slice15 ... slice1        (T-switch input, preamp, trim banks, latch)
-                                |          |  q[15:1]            trim[89:0], cal
+                                |          |  q[15:1]           trim[104:0], cal
  CLK -[50R]-> clock buffer -----+          v                           ^
                                logic: search of 15 trims, thermometer decode, code[3:0]
  bias (Vgs/R reference) -> nbias -> 15 tail mirrors
@@ -67,12 +67,13 @@ The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power a
 | ladder | analog/ladder.sp | 16 segments of 62.5 ohm, each eight res_high_po_5p73 units in parallel |
 | bias | analog/bias.sp | Vgs/R reference on nfet_01v8_lvt and pfet_01v8_lvt with a start-up branch, 20 uA into the nbias diode |
 | clock | analog/clock.sp | Four inverter stages driving the fifteen latch clocks |
-| preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, loads of 0.6/0.21 um pfet units, each group of units one instance with m and mult |
-| trim_bank | analog/trim_bank.sp | Binary counts of the load unit, 1 to 32, each behind its own switch |
+| preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, fixed loads of 53 pfet units of 0.6/0.21 um, each group of units one instance with m and mult |
+| trim_bank | analog/trim_bank.sp | Counts of the load unit, 32, 16, 8, 8, 4, 2 and 1, each behind its own switch |
 | latch | analog/latch.sp | StrongARM with lvt inputs 10/0.5 um, NOR SR latch and output inverter |
-| slice | analog/slice.sp | nfet_03v3_nvt T-switch input, preamp, code and complement banks, half-step unit, latch |
+| slice | analog/slice.sp | nfet_03v3_nvt T-switch input with its midpoint pulled to VDD during calibration, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register (logic/README.md) |
+| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference and the clock buffer from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
 
 ## Pins and calibration
 
@@ -80,12 +81,14 @@ The pins, the conversion timing, the calibration sequence and the power-up rule 
 
 ## Using it
 
-The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Only a run of `signoff run signoff/adc.toml` whose last line is SIGNOFF PASS is signed off.
+The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer) and on signoff/adc.toml (the converter).
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
-| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run signoff/adc.toml` |
+| `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
+| `make extract` | Extracts the drawn slice with Magic and merges its parallel units into build/layout/slice_own.spice |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 
@@ -98,11 +101,14 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma, cpu_s |
 | slice_cal | command, meas/slice_search.py cal | residual_offset_mv: calibrate on the lowest tap with vin at 0 V and 0.35 mV rms noise on the decisions, then a coarse (+-10 mV, 0.5 mV) and a fine (+-1 mV, 0.05 mV) threshold search with the code loaded |
 | slice_hold | command, meas/slice_search.py hold | offset_drift_mv, offset_span_mv: calibrate at 27 C, then the threshold at 27 C, -40 C and 125 C with the 27 C code loaded |
-| slice_decide | deck | decision_ns at 1 mV overdrive |
-| slice_noise | deck | input_noise_uv, an estimate from .noise |
-| slice_trim | deck (review) | threshold at all 64 codes |
-| slice_msb_step | deck (review) | the trim steps from code 30 to 32, under mismatch |
-| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 5 us after VDD reaches 90 % |
+| slice_decide | deck, slice with the bias block and the clock buffer | decision_ns at 1 mV overdrive, lowest tap unless tap_level is given |
+| slice_noise | deck, slice with the bias block | input_noise_uv, an estimate from .noise |
+| slice_trim | deck (review) | threshold at every trim value from 0 to 71 |
+| slice_msb_step | deck (review) | the trim steps across the first three decisions of the search and one small step, under mismatch |
+| adc_op | deck (review) | every tap and the vin pin current of the whole top in conversion and in calibration with vin at 0 V and at VDD |
+| vin_step | deck (review) | a full-window vin step, settled error at the next rising edge |
+| trim_settle | deck (review) | the largest trim exchange, settled error before the next decision |
+| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 % |
 | unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | logic | command, Icarus | failures, unknown_outputs |
