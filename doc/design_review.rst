@@ -144,7 +144,7 @@ The build that met every transistor row on the schematic was read against the sp
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
      - high
      - Seven bits a bank with weights 32, 16, 8, 8, 4, 2, 1, a 7-bit search from the reset pattern 1000000, range flags at 0000000 and 1111111, and co-simulation ports of CHANNELS bits, one a bit position (logic/README.md, doc/notes/slice-trim-redundant-bit.md).
-     - ``review-r7`` (logic-check): 0 failures at both widths, including the wrapper bench that walks a one and a zero through every trim bit; 164 failures with the planted polarity fault. ``review-s2``: the steps across the first three decisions at tt over 16 samples run from -1.675 to 3.975 mV (bit 6), -0.525 to 4.175 mV (bit 5) and -0.075 to 3.075 mV (bit 4), all within the 7 units of redundancy below them. slice_cal over 16 samples: at most 0.825, 0.875 and 1.025 mV at tt, slow and fast.
+     - ``review-r7`` (logic-check): 0 failures at both widths, including the wrapper bench that walks a one and a zero through every trim bit; 164 failures with the planted polarity fault. ``review-s2``: the steps across the first three decisions at tt over 16 samples run from -1.675 to 3.975 mV (bit 6), -0.525 to 4.175 mV (bit 5) and -0.075 to 3.075 mV (bit 4), all within the 7 units of redundancy below them. slice_cal over 16 samples: at most 0.825, 0.875 and 1.025 mV at tt, slow and fast. ``review-cal128`` (slice_cal at tt, 128 other samples): at most 1.325 mV, signed residual sigma 0.53 mV.
    * - R19
      - A ladder segment with half its units fails sndr only near the ladder ends.
      - medium

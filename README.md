@@ -16,49 +16,56 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run -j 8 signoff/adc.toml` in the CI run of commit 386c7d3 on a clean clone (`.ci/run`, 2257 s wall on 8 cores, verdict SIGNOFF OPEN). Every transistor figure comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built, so its two rows have no figure and stay in signoff/pending. The stretch rows gate nothing; offset_span_stretch is missed. The last row, powerup_function, is the project's own: adc_vdd_ramp at tt ramps VDD in 1 us and releases rst_n 5 us after VDD reaches 90 %; it reads DNL 0.1024 LSB, calibration done 0.265 us after release and 1.519 mA, as adc_ramp at tt.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 65362b0 with an empty HOME (2913 s wall on 8 cores, exit 0). `signoff run signoff/adc.toml` ends in SIGNOFF OPEN with only sndr and model_agreement open, and `signoff run signoff/slice.toml` in SIGNOFF OPEN with decision_time open. The converter's figures come from the schematic: the slice, the bias reference and the clock buffer are drawn and pass DRC, LVS and extraction, but the converter's benches do not simulate the drawn cells yet, because the drawn slice misses the decision row (doc/notes/slice-latch-drawn-speed.md). The model is not built, so its two rows have no figure. Both open items and every other unfinished part are listed in signoff/pending. The stretch rows gate nothing, and offset_span_stretch is missed. powerup_function and decision_time_crossing are the project's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | whole ADC calibrates from reset and converts a ramp, every corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 2.375 | mV | tt sample 2 | 0.025 | 2.375 | met on the schematic |
-| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 3.15 | mV | tt sample 12 | 0.35 | 3.15 | met on the schematic |
-| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 | 0.2403 | LSB | tt sample 2 | 0.0853 | 0.2403 | met on the schematic |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 1 | 0.265 | us | tt | 0.265 | 0.265 | met on the schematic |
-| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 2.2978 | ns | slow temp=-40 | 0.59035 | 2.2978 | met on the schematic |
-| supply current at 100 MS/s (transistors) | at most 2.5 | 1.5188 | mA | tt | 1.5188 | 1.5188 | met on the schematic |
+| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 1.025 | mV | fast sample 2 | 0.025 | 1.025 | met on the schematic |
+| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 2.65 | mV | tt sample 9 | 0.4 | 2.65 | met on the schematic |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 | 0.2031 | LSB | tt sample 3 | 0.1111 | 0.2031 | met on the schematic |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 2.0361 | ns | slow temp=-40 | 0.58023 | 2.0361 | met on the schematic |
+| supply current at 100 MS/s (transistors) | at most 2.5 | 1.5187 | mA | tt | 1.5187 | 1.5187 | met on the schematic |
 | SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | at least 23 |  | dB |  |  |  | not measured |
 | model transition levels against the transistors at the same trim codes | at most 0.25 |  | LSB |  |  |  | not measured |
-| bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | at most 5 | 0.09643 | us | slow ramp_us=0.1 | 0.07576 | 0.09643 | met on the schematic |
+| bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | at most 5 | 0.08722 | us | slow ramp_us=0.1 | 0.07496 | 0.08722 | met on the schematic |
 | self-checking logic bench around the model (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | at least 0 | 0.721 | ns | tt | 0.721 | 0.721 | met |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| comparator input-referred noise, an estimate from .noise | no limit | 341.56 | uV | tt | 292.64 | 395.08 | measured on the schematic (stretch) |
-| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 4.75 | mV | tt sample 12 | 0.4 | 4.75 | missed on the schematic (stretch) |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 | 0.265 | us | tt | 0.265 | 0.265 | met on the schematic (stretch) |
-| whole ADC after a 1 us VDD ramp with rst_n released 5 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | at least 0 | 0.758 | ns | tt | 0.758 | 0.758 | met |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
+| comparator input-referred noise, an estimate from .noise | no limit | 343.4 | uV | tt | 291.36 | 414.49 | measured on the schematic (stretch) |
+| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 4.1 | mV | tt sample 12 | 0.4 | 4.1 | missed on the schematic (stretch) |
+| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
+| whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps | at most 3 | 2.68 | ns | slow_lowres tap_level=0.9875 temp=-40 | 0.58634 | 2.68 | met on the schematic |
 
-The twelve adc_ramp runs of the same sign-off run, as meas/adc_ramp.py printed them; none of their ngspice logs holds a time reversal message:
+The drawn slice (signoff/slice.toml, extracted by signoff from the drawn slice, bias reference and clock buffer):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | at most 3 | 4.2275 | ns | slow temp=-40 | 1.2504 | 4.2275 | missed |
+
+The twelve adc_ramp runs of the same CI run, as meas/adc_ramp.py printed them. The three longest runs of the CI were slow samples 3, 2 and 1 (1132, 1057 and 1019 s of CPU), eight runs sharing the machine. The power-up run took 963 s.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cpu_s |
 |---|---|---|---|---|---|
-| tt | 0 | 0.1024 | 0.265 | 1.5188 | 398 |
-| slow | 0 | 0.0853 | 0.265 | 1.4125 | 457 |
-| fast | 0 | 0.0000 | 0.265 | 1.6250 | 378 |
-| tt sample 1 | 0 | 0.1318 | 0.265 | 1.4537 | 468 |
-| tt sample 2 | 0 | 0.2403 | 0.265 | 1.5235 | 435 |
-| tt sample 3 | 0 | 0.1181 | 0.265 | 1.4900 | 484 |
-| slow sample 1 | 0 | 0.1318 | 0.265 | 1.3353 | 526 |
-| slow sample 2 | 0 | 0.0853 | 0.265 | 1.4184 | 540 |
-| slow sample 3 | 0 | 0.1181 | 0.265 | 1.3800 | 544 |
-| fast sample 1 | 0 | 0.1200 | 0.265 | 1.5670 | 489 |
-| fast sample 2 | 0 | 0.1111 | 0.265 | 1.6215 | 455 |
-| fast sample 3 | 0 | 0.2320 | 0.265 | 1.5966 | 456 |
+| tt | 0 | 0.1024 | 0.285 | 1.5187 | 789 |
+| slow | 0 | 0.0853 | 0.285 | 1.4125 | 935 |
+| fast | 0 | 0.0000 | 0.285 | 1.6212 | 785 |
+| tt sample 1 | 0 | 0.1111 | 0.285 | 1.4581 | 917 |
+| tt sample 2 | 0 | 0.1181 | 0.285 | 1.5257 | 902 |
+| tt sample 3 | 0 | 0.2031 | 0.285 | 1.4870 | 1002 |
+| slow sample 1 | 0 | 0.1318 | 0.285 | 1.3403 | 1019 |
+| slow sample 2 | 0 | 0.1250 | 0.285 | 1.4207 | 1057 |
+| slow sample 3 | 0 | 0.1318 | 0.285 | 1.3767 | 1132 |
+| fast sample 1 | 0 | 0.1111 | 0.285 | 1.5711 | 893 |
+| fast sample 2 | 0 | 0.1111 | 0.285 | 1.6257 | 969 |
+| fast sample 3 | 0 | 0.1111 | 0.285 | 1.5929 | 755 |
 
-The logic draws 2.53 mW at slow and 4.07 mW at fast by the flow's report_power at its default switching activity (make flow), on top of the supply current above. The transfer and DNL of the nominal tt run are plotted in doc/plots/adc_ramp_tt.png.
+The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power at its default switching activity (the same CI run), on top of the supply current above. The activity of a conversion has not been applied yet. The transfer and DNL plot in doc/plots/adc_ramp_tt.png is from an earlier 6-bit build and has not been redrawn.
 
 ## Blocks
 
