@@ -452,7 +452,7 @@ proc draw_tracks {} {
 }
 
 # nets drawn as mirror images about the slice axis, west one first
-set mirror {{outp outn} {dn dp} {on op} {lsn lsp}}
+set mirror {{outp outn} {dn dp} {on op} {snb spb} {na nb}}
 
 # device cells
 
@@ -463,11 +463,13 @@ set pair [device_cell nfet_01v8_lvt 6 0.5 2]
 set pair_dummy [device_cell nfet_01v8_lvt 6 0.5 1]
 set tail [device_cell nfet_01v8 4 1 2]
 set inverter_n [device_cell nfet_01v8 0.42 0.15 1]
-set latch_in [device_cell nfet_01v8_lvt 5 0.5 2]
-set latch_tail [device_cell nfet_01v8 2 0.15 2]
-set latch_n2 [device_cell nfet_01v8 2 0.15 1]
+set latch_in [device_cell pfet_01v8_lvt 5 0.5 2]
+set latch_tail [device_cell pfet_01v8 4 0.15 2]
+set latch_plvt [device_cell pfet_01v8_lvt 2 0.35 1]
+set latch_n15 [device_cell nfet_01v8 1.5 0.15 1]
 set latch_n1 [device_cell nfet_01v8 1 0.15 1]
 set latch_nhalf [device_cell nfet_01v8 0.5 0.15 1]
+set latch_p3 [device_cell pfet_01v8 3 0.15 1]
 set latch_p2 [device_cell pfet_01v8 2 0.15 1]
 set latch_p1 [device_cell pfet_01v8 1 0.15 1]
 
@@ -656,49 +658,56 @@ tap inverter_taps_n p -$array_half $array_half vss
 
 # latch, input pair mirrored about the slice axis
 # Every nmos of the latch stands straight above the pmos that shares its gate, in one flipped nmos
-# row and one pmos row, so the gates of both meet in the channel between them and the regenerative
-# nodes stay within three channels. The nmos row is flipped so that the drains of the input pair
-# and of the regeneration pair meet in one channel.
+# row and one pmos row, so the gates of both meet in the channel between them. The pmos input pair
+# and its tail sit in a flipped row below, in the same well, so that the pair's drains meet the
+# sources of the regeneration pmos in one channel and the pair's gates face the channel below.
 
-row latch_in
-pack latch_in 0.8 [list \
-    [list $latch_in outp {dn ltail dn}] \
-    [list $latch_tail clk {ltail vss ltail}] \
-    [list $latch_in outn {dp ltail dp}]]
 row latch_n flip 1 gap 2.6
 row latch_p
+row latch_in flip 1
+pack latch_in 0.8 [list \
+    [list $latch_in outp {dn ltail dn}] \
+    [list $latch_tail clkb {ltail vdd ltail}] \
+    [list $latch_in outn {dp ltail dp}]]
 
-# one latch column each side of the axis, outward from the centre: pmos, then the nmos above it
+# one latch column each side of the axis, outward from the centre: pmos, then the nmos above it;
+# the reset devices have no pmos partner, the output inverter and the clock inverter close each side
 set latch_pitch [expr {[width $latch_p1] + 0.5}]
 set latch_west {
-    {p2 op {on vdd} n2 op {on dn}}
-    {p1 clk {on vdd}}
-    {p1 clk {dn vdd}}
-    {p1 on {lsn vdd} nhalf on {vss lsn}}
-    {p1 lsn {nb vdd} nhalf lsn {vss qr}}
-    {p1 qs {qr nb} nhalf qs {qr vss}}
-    {p2 qr {q vdd} n1 qr {q vss}}
+    {plvt op {on dn} n1 op {on vss}}
+    {{} {} {} nhalf clkb {on vss}}
+    {{} {} {} nhalf clkb {dn vss}}
+    {p1 on {snb vdd} n1 on {snb vss}}
+    {p1 snb {qs vdd} n1 snb {qs na}}
+    {p1 qr {qs vdd} n1 qr {na vss}}
+    {p2 qs {q vdd} n1 qs {q vss}}
 }
 set latch_east {
-    {p2 on {vdd op} n2 on {dp op}}
-    {p1 clk {vdd op}}
-    {p1 clk {vdd dp}}
-    {p1 op {vdd lsp} nhalf op {lsp vss}}
-    {p1 lsp {vdd na} nhalf lsp {qs vss}}
-    {p1 qr {na qs} nhalf qr {vss qs}}
+    {plvt on {dp op} n1 on {vss op}}
+    {{} {} {} nhalf clkb {vss op}}
+    {{} {} {} nhalf clkb {vss dp}}
+    {p1 op {vdd spb} n1 op {vss spb}}
+    {p1 spb {vdd qr} n1 spb {nb qr}}
+    {p1 qs {vdd qr} n1 qs {vss nb}}
+    {p3 clk {vdd clkb} n15 clk {vss clkb}}
 }
 foreach {side stacks} [list -1 $latch_west 1 $latch_east] {
     set k 0
     foreach stack $stacks {
         lassign $stack pcell pgate pstrips ncell ngate nstrips
         set x [expr {$side * (0.8 + $k * $latch_pitch)}]
-        item latch_p [set latch_$pcell] $x $pgate $pstrips
+        if {$pcell ne ""} {
+            item latch_p [set latch_$pcell] $x $pgate $pstrips
+        }
         if {$ncell ne ""} {
             item latch_n [set latch_$ncell] $x $ngate $nstrips
         }
         incr k
     }
 }
+# well taps at both ends of the pmos row, which sits farther than 15 um from the tap row below
+tap latch_p n -10.0 -9.0 vdd
+tap latch_p n 9.0 10.0 vdd
 row latch_taps_p
 tap latch_taps_p n -9.5 9.5 vdd
 row foot
@@ -711,7 +720,7 @@ place_rows 0
 draw_rows
 # the preamplifier outputs run on the outermost columns and the latch pairs on mirrored ones
 set columns [draw_columns 0.7 $array_half \
-    {outp -11.9 outn 11.9 clk 0.0 dn -0.7 dp 0.7 on -1.4 op 1.4 qr -2.8 qs 2.8 lsn -4.9 lsp 4.9}]
+    {outp -11.9 outn 11.9 clkb 0.0 dn -0.7 dp 0.7 on -1.4 op 1.4 qs -2.8 qr 2.8 snb -4.9 spb 4.9}]
 draw_tracks
 
 # wells
@@ -730,8 +739,8 @@ rect nwell [expr {$pullup_x - 1.0}] [expr {[row_top switches_in] + 0.4}] \
     [expr {$pullup_x + 2.6}] [expr {[row_bottom switches_in_taps] - 0.4}]
 rect nwell [expr {-$array_half - 0.5}] [expr {[row_top array_taps_0] + 0.4}] \
     [expr {$array_half + 0.5}] [expr {[row_bottom inverter_taps_p] - 0.4}]
-rect nwell -10.0 [expr {([row_bottom latch_n] + [row_top latch_p]) / 2.0}] \
-    10.0 [expr {[row_bottom latch_taps_p] - 0.4}]
+rect nwell -10.5 [expr {([row_bottom latch_n] + [row_top latch_p]) / 2.0}] \
+    10.5 [expr {[row_bottom latch_taps_p] - 0.4}]
 
 # ports, on the metal3 column of a net or else on its first track
 # the preamplifier's inputs and outputs get labels too, so that benches can probe them by name
