@@ -7,9 +7,12 @@
 .subckt latch inp inn clk q vdd vss
 
 * clock inverter
-* 3/1.5 um, about half the gate width it drives (the 8 um tail and four 0.5 um reset devices)
-xckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 3/1.5 um in all, about half the gate width it drives (the 8 um tail and four 0.5 um reset devices),
+* drawn as one half each side of the latch so that clkb couples equally into both sides
+xckp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xckp2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckn2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * clocked tail
 * 8 um keeps the tail within 0.1 V of the supply while the pair draws its 0.3 mA at slow

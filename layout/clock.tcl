@@ -10,15 +10,6 @@ set stages {
     {clk_out stage3 {nfet_01v8 6 0.15 10}   {pfet_01v8 16 0.15 10}}
 }
 
-# strip nets of a stage, its supply on every other strip starting at the left
-proc alternate {count net supply} {
-    set strips {}
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend strips [expr {$k % 2 ? $net : $supply}]
-    }
-    return $strips
-}
-
 # rows
 # Every nmos stands straight above the pmos of its stage. The pmos fingers are too long for one
 # tap row to hold them within the latch-up distance, so an n-tap row lies at each end of them.

@@ -1,5 +1,5 @@
-# device cells go to a work folder of the top cell's own, since the slice script clears every .mag
-# in build/layout; the top cell is flattened before it is written
+# Every top cell draws its device cells in a work folder of its own, which is cleared first, so no
+# run loads a device cell left there by another cell or an older run.
 
 set build build/layout
 set work $build/$top
@@ -7,7 +7,8 @@ file mkdir $work
 cd $work
 file delete {*}[glob -nocomplain *.mag]
 
-# nets drawn as mirror images about the axis, and nets kept one track away from their neighbours
+# nets drawn as mirror images about the axis, west one first, and nets kept one track and one
+# column away from their neighbours
 set mirror {}
 set quiet {}
 
@@ -37,7 +38,8 @@ proc via2 {x y} {
 # device cells
 # Every device is drawn once by the kit's generator into its own cell, with one gate contact on top
 # and no guard ring. Multi-finger devices below l = 0.26 get a stretched finger pitch so that every
-# gate has its own top contact.
+# gate has its own top contact, where the generator would otherwise alternate contacts top and
+# bottom.
 
 array set device {}
 
@@ -59,7 +61,7 @@ proc device_cell {type w l nf} {
     save $name
 
     # terminals from the drawn contacts
-    set contact [expr {[string match pfet* $type] ? "pdc" : "ndc"}]
+    set contact [expr {[string match pfet* $type] ? "pdc" : [string match *03v3* $type] ? "mvndc" : "ndc"}]
     set saved_units [units]
     units microns
     box values -50um -50um 50um 50um
@@ -170,6 +172,15 @@ proc width {cell} {
     return [expr {$device($cell,right) - $device($cell,left)}]
 }
 
+# strip nets of a multi-finger device, the supply on every other strip starting at the left
+proc alternate {count net {supply vdd}} {
+    set strips {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend strips [expr {$k % 2 ? $net : $supply}]
+    }
+    return $strips
+}
+
 # devices side by side, centred on the axis
 proc pack {rowname spacing entries {shift 0}} {
     set total 0
@@ -274,11 +285,13 @@ proc channel_slots {upper lower} {
         }
     }
 
+    # only a quiet net alone on its track is spaced, never a track shared by a mirrored pair
     set spaced {}
     foreach slot $slots {
-        set alone [expr {[lindex $slot 0] in $quiet}]
-        if {[llength $spaced] > 0 && [lindex $spaced end] ne {}
-                && ($alone || [lindex $spaced end 0] in $quiet)} {
+        set alone [expr {[llength $slot] == 1 && $slot in $quiet}]
+        set previous [lindex $spaced end]
+        if {[llength $spaced] > 0 && $previous ne {}
+                && ($alone || ([llength $previous] == 1 && $previous in $quiet))} {
             lappend spaced {}
         }
         lappend spaced $slot
@@ -330,10 +343,11 @@ proc place_rows {top} {
 }
 
 proc tap_strip {type x1 x2 y} {
-    set half 0.25
+    set half [expr {$type eq "mvp" ? 0.29 : 0.25}]
     switch $type {
         n {set diffusion nsd; set contact nsc}
         p {set diffusion psd; set contact psc}
+        mvp {set diffusion mvpsd; set contact mvpsc}
     }
     rect $diffusion $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     rect locali [expr {$x1 + 0.07}] [expr {$y - 0.085}] [expr {$x2 - 0.07}] [expr {$y + 0.085}]
@@ -508,39 +522,50 @@ proc row_bottom {name} {
     return [expr {$row($name,line) + $row($name,low)}]
 }
 
-# ports, on the metal3 column of a net or else on its first track
-proc label_ports {ports} {
+# labels, on the metal3 column of a net or else on its first track
+proc net_label {net} {
     global rows row track vias column
+    set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
+    if {$name eq ""} {
+        error "net $net is on no track"
+    }
+    set y $track($name,$net)
+    if {[info exists column($net)]} {
+        set x $column($net)
+        box values [grid [expr {$x - 0.17}]]um [grid [expr {$y - 0.15}]]um \
+            [grid [expr {$x + 0.17}]]um [grid [expr {$y + 0.15}]]um
+        label $net c metal3
+    } else {
+        set x [lindex $vias($name,$net) 0]
+        box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+            [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+        label $net c metal2
+    }
+}
+
+proc label_ports {ports} {
     set index 1
     foreach net $ports {
-        set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
-        if {$name eq ""} {
-            error "port $net is on no track"
-        }
-        set y $track($name,$net)
-        if {[info exists column($net)]} {
-            set x $column($net)
-            box values [grid [expr {$x - 0.17}]]um [grid [expr {$y - 0.15}]]um \
-                [grid [expr {$x + 0.17}]]um [grid [expr {$y + 0.15}]]um
-            label $net c metal3
-        } else {
-            set x [lindex $vias($name,$net) 0]
-            box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
-                [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-            label $net c metal2
-        }
+        net_label $net
         port make $index
         incr index
     }
 }
 
-# The drawn rows are flattened into the top cell, which is written in the work folder and moved up
-# beside the slice; a save under a path would rename the cell to that path.
-proc write_top {top drawn ports summary} {
-    load $drawn
-    flatten $top
+# The top cell is written in the work folder and its GDS moved up into build/layout, because a save
+# under a path would rename the cell to that path. Drawn rows in a cell of their own are flattened
+# into the top cell, whose .mag then moves up too. A top cell drawn in place keeps its device cells
+# as subcells, so its .mag stays beside them. Nets in probes get labels without being ports.
+proc write_top {top drawn ports summary {probes {}}} {
+    if {$drawn ne $top} {
+        load $drawn
+        flatten $top
+    }
     load $top
     label_ports $ports
+    foreach net $probes {
+        net_label $net
+    }
     select top cell
     set saved_units [units]
     units microns
@@ -549,6 +574,8 @@ proc write_top {top drawn ports summary} {
     puts [format "%s: %s, %.2f x %.2f um" $top $summary [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     save $top
     gds write $top
-    file rename -force $top.mag ../$top.mag
     file rename -force $top.gds ../$top.gds
+    if {$drawn ne $top} {
+        file rename -force $top.mag ../$top.mag
+    }
 }

@@ -76,7 +76,7 @@ The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power a
 | clock | analog/clock.sp | Four inverter stages driving the fifteen latch clocks |
 | preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, fixed loads of 53 pfet units of 0.6/0.21 um, each group of units one instance with m and mult |
 | trim_bank | analog/trim_bank.sp | Counts of the load unit, 32, 16, 8, 8, 4, 2 and 1, each behind its own switch |
-| latch | analog/latch.sp | StrongARM with lvt inputs 10/0.5 um, NOR SR latch and output inverter |
+| latch | analog/latch.sp | StrongARM evaluated from the supply, pfet_01v8_lvt inputs 10/0.5 um, local clock inverter, NAND SR latch and output inverter |
 | slice | analog/slice.sp | nfet_03v3_nvt T-switch input with its midpoint pulled to VDD during calibration, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register (logic/README.md) |
