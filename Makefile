@@ -8,7 +8,8 @@ SLICE_CONFIG := signoff/slice.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
-# one whole-converter run holds up to 0.94 GB; signoff gets one job per core, and per 1.5 GB of memory
+# one whole-converter run on the drawn slice holds up to 1.09 GB; signoff gets one job per core, and per
+# 1.5 GB of memory
 # on a smaller machine
 CORES ?= $(shell awk -v cpus=$$(nproc) '/^MemTotal/ { n = int($$2 / 1500000); if (n > cpus) n = cpus; if (n < 1) n = 1; print n }' /proc/meminfo)
 

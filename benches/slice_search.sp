@@ -68,7 +68,9 @@ abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_flag]
 
 .control
 save v(q) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(range_flag)
-tran 1n $&stop_time
+* the latch decides in under a nanosecond at tt; with the default 1 ns step limit its decisions near
+* the threshold followed the integration error and wandered over 1 mV of input
+tran 1n $&stop_time 0 50p
 let half = vddc / 2
 
 * the code the slice holds at the end

@@ -139,7 +139,7 @@ The build that met every transistor row on the schematic was read against the sp
      - slice_decide, slice_noise, slice_op and clk_to_q fed nbias from a behavioural current, which ignored the resistor corner.
      - serious
      - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing, on the lowest and highest taps.
-     - ``review-r17`` and ``review-crossings``: decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The extracted slice misses the row (below, and doc/notes/slice-latch-drawn-speed.md).
+     - ``review-r17`` and ``review-crossings``: on the schematic with the first nmos-input latch, decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The drawn first-cut latch took 4.23 ns, so the latch was redesigned with a pmos lvt input pair and redrawn (doc/notes/slice-latch-drawn-speed.md). decision_time and decision_time_crossing are now judged on the drawn slice, bias reference and clock buffer in signoff/adc.toml, with their figures in the README.
    * - R18
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
      - high
@@ -154,7 +154,7 @@ The build that met every transistor row on the schematic was read against the sp
      - A flat extraction of the drawn slice brings back one model copy per drawn device.
      - serious
      - scripts/merge_units.py merges each group of identical parallel units of Magic's extraction into one instance with m and mult (``make extract``, tests in tests/test_merge_units.py).
-     - The merged slice has 90 instances against 461 in Magic's flat extraction, and keeps 99.8 % of Magic's capacitance; signoff's lvs and pex pass on it. The converter does not simulate it yet, since the drawn slice misses decision_time, so no whole-converter run on it was made.
+     - The merged slice has 92 instances against 465 in Magic's flat extraction, and keeps all of its capacitors (1419 fF, 99.6 % of the 1424 fF in signoff's own extraction); signoff's lvs and pex pass on it. Every bench of signoff/adc.toml simulates it (the ladder stays a schematic). One adc_ramp run at tt on it (``signoff sim signoff/adc.toml adc_ramp --corner tt``, with the machine oversubscribed about twice) took 1792 s of CPU and at most 1.09 GB of memory, against 789 s and 0.94 GB on the schematic slice. The CI times are in the README.
    * - R21
      - The CI time budget was low.
      - low

@@ -99,7 +99,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one job per core, or one per 1.5 GB of memory where that is fewer, since a whole-converter run needs at most 0.94 GB (doc/notes/adc-ramp-memory.md).
+CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one job per core, or one per 1.5 GB of memory where that is fewer, since a whole-converter run on the drawn slice needs at most 1.09 GB (doc/notes/adc-ramp-memory.md).
 
 ## Verification
 
