@@ -43,8 +43,8 @@ While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so
 
 ## Power-up
 
-rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.1 us on the schematic (bias_start at tt, slow and fast, with fast and slow VDD ramps), so the rule keeps a margin of ten. The power-up run (adc_vdd_ramp at tt, schematic, VDD ramped in 1 us and rst_n released 1 us after VDD reaches 90 %) calibrates and converts the ramp with no code fault. Its figures are in the README's results table.
+rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.11 us on the drawn reference (bias_start at tt, slow and fast in sign-off and at the four crossings in doc/review/review-crossings.txt, with fast and slow VDD ramps), so the rule keeps a margin of nine. The power-up run (adc_vdd_ramp at tt, VDD ramped in 1 us and rst_n released 1 us after VDD reaches 90 %) calibrates and converts the ramp with no code fault. Its figures are in the README's results table.
 
 ## Electrical characteristics
 
-The figures of the last sign-off run, with the run that made them, are in the results table of the README. Every transistor figure there is from the schematic.
+The figures of the last sign-off run, with the run that made them, are in the results table of the README. The slice, the bias reference and the clock buffer are simulated from their extracted layouts (capacitance only) and the reference ladder from its schematic, since it is not drawn yet. The vin pin currents above are from the schematic (review-r16).
