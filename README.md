@@ -16,56 +16,60 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 65362b0 with an empty HOME (2913 s wall on 8 cores, exit 0). `signoff run signoff/adc.toml` ends in SIGNOFF OPEN with only sndr and model_agreement open, and `signoff run signoff/slice.toml` in SIGNOFF OPEN with decision_time open. The converter's figures come from the schematic: the slice, the bias reference and the clock buffer are drawn and pass DRC, LVS and extraction, but the converter's benches do not simulate the drawn cells yet, because the drawn slice misses the decision row (doc/notes/slice-latch-drawn-speed.md). The model is not built, so its two rows have no figure. Both open items and every other unfinished part are listed in signoff/pending. The stretch rows gate nothing, and offset_span_stretch is missed. powerup_function and decision_time_crossing are the project's own rows.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 883a54a with an empty HOME (5319 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` ends in SIGNOFF PASS, and `signoff run signoff/adc.toml` in SIGNOFF OPEN with only sndr and model_agreement open, because the model is not built. Both open items and every other unfinished part are listed in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | at most 2.5 | 1.025 | mV | fast sample 2 | 0.025 | 1.025 | met on the schematic |
-| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | at most 5 | 2.65 | mV | tt sample 9 | 0.4 | 2.65 | met on the schematic |
-| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | at most 0.5 | 0.2031 | LSB | tt sample 3 | 0.1111 | 0.2031 | met on the schematic |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
-| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | at most 3 | 2.0361 | ns | slow temp=-40 | 0.58023 | 2.0361 | met on the schematic |
-| supply current at 100 MS/s (transistors) | at most 2.5 | 1.5187 | mA | tt | 1.5187 | 1.5187 | met on the schematic |
-| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | at least 23 |  | dB |  |  |  | not measured |
-| model transition levels against the transistors at the same trim codes | at most 0.25 |  | LSB |  |  |  | not measured |
-| bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | at most 5 | 0.08722 | us | slow ramp_us=0.1 | 0.07496 | 0.08722 | met on the schematic |
-| self-checking logic bench around the model (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | at least 0 | 0.758 | ns | tt | 0.758 | 0.758 | met |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
-| comparator input-referred noise, an estimate from .noise | no limit | 343.4 | uV | tt | 291.36 | 414.49 | measured on the schematic (stretch) |
-| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | at most 2 | 4.1 | mV | tt sample 12 | 0.4 | 4.1 | missed on the schematic (stretch) |
-| calibration done after reset release, 100 MHz clock (transistors) | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
-| whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps | at most 3 | 2.68 | ns | slow_lowres tap_level=0.9875 temp=-40 | 0.58634 | 2.68 | met on the schematic |
+Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn yet, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason. The stretch rows gate nothing, and offset_span_stretch is missed. powerup_function and decision_time_crossing are the project's own rows.
 
-The drawn slice (signoff/slice.toml, extracted by signoff from the drawn slice, bias reference and clock buffer):
+| Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | extracted slice, bias and clock | at most 2.5 | 0.975 | mV | fast sample 14 | 0.075 | 0.975 | met |
+| residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | extracted slice, bias and clock | at most 5 | 2.8 | mV | tt sample 2 | 0.4 | 2.8 | met |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.1318 | LSB | slow sample 1 | 0.0937 | 0.1318 | met on the schematic |
+| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | extracted slice, bias and clock | at most 3 | 2.1716 | ns | slow temp=125 | 1.6887 | 2.1716 | met |
+| supply current at 100 MS/s (transistors) | extracted slice, bias and clock, schematic ladder | at most 2.5 | 1.6796 | mA | tt | 1.6796 | 1.6796 | met on the schematic |
+| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model | at least 23 |  | dB |  |  |  | not measured |
+| model transition levels against the transistors at the same trim codes | model and transistors | at most 0.25 |  | LSB |  |  |  | not measured |
+| bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | extracted bias | at most 5 | 0.09853 | us | slow ramp_us=0.1 | 0.07808 | 0.09853 | met |
+| self-checking logic bench around the model (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | routed logic | at least 0 | 0.758 | ns | tt | 0.758 | 0.758 | met |
+| worst hold slack at slow and fast corners with a 5% derate | routed logic | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
+| comparator input-referred noise, an estimate from .noise | extracted slice, bias and clock | no limit | 218.52 | uV | tt | 186.63 | 267.25 | measured (stretch) |
+| residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | extracted slice, bias and clock | at most 2 | 5.15 | mV | tt sample 2 | 0.4 | 5.15 | missed (stretch) |
+| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
+| whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps | extracted slice, bias and clock | at most 3 | 2.0187 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6518 | 2.0187 | met |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | at most 3 | 4.2275 | ns | slow temp=-40 | 1.2504 | 4.2275 | missed |
+The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice, bias reference and clock buffer, which also pass DRC in Magic and KLayout and LVS):
 
-The twelve adc_ramp runs of the same CI run, as meas/adc_ramp.py printed them. The three longest runs of the CI were slow samples 3, 2 and 1 (1132, 1057 and 1019 s of CPU), eight runs sharing the machine. The power-up run took 963 s.
+| Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | extracted slice, bias and clock | at most 3 | 2.1529 | ns | slow temp=125 | 1.6751 | 2.1529 | met |
+| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.0061 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6378 | 2.0061 | met |
+
+The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. The three longest runs of the CI were adc_ramp slow samples 2 and 1 and the power-up run (1654, 1632 and 1628 s of CPU). signoff started the power-up run only after the mismatch samples, so it ended the run with most of the machine idle, which accounts for much of the wall time above the 30 minute aim. One adc_ramp run holds at most 1.09 GB (doc/notes/adc-ramp-memory.md). The transfer and DNL of the tt run are plotted in doc/plots/adc_ramp_tt.png.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cpu_s |
 |---|---|---|---|---|---|
-| tt | 0 | 0.1024 | 0.285 | 1.5187 | 789 |
-| slow | 0 | 0.0853 | 0.285 | 1.4125 | 935 |
-| fast | 0 | 0.0000 | 0.285 | 1.6212 | 785 |
-| tt sample 1 | 0 | 0.1111 | 0.285 | 1.4581 | 917 |
-| tt sample 2 | 0 | 0.1181 | 0.285 | 1.5257 | 902 |
-| tt sample 3 | 0 | 0.2031 | 0.285 | 1.4870 | 1002 |
-| slow sample 1 | 0 | 0.1318 | 0.285 | 1.3403 | 1019 |
-| slow sample 2 | 0 | 0.1250 | 0.285 | 1.4207 | 1057 |
-| slow sample 3 | 0 | 0.1318 | 0.285 | 1.3767 | 1132 |
-| fast sample 1 | 0 | 0.1111 | 0.285 | 1.5711 | 893 |
-| fast sample 2 | 0 | 0.1111 | 0.285 | 1.6257 | 969 |
-| fast sample 3 | 0 | 0.1111 | 0.285 | 1.5929 | 755 |
+| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7751 | 1410 |
+| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8268 | 1485 |
+| adc_ramp fast sample 2 | 0 | 0.1111 | 0.2850 | 1.8138 | 1358 |
+| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7411 | 1092 |
+| adc_ramp slow | 0 | 0.0938 | 0.2850 | 1.5972 | 1472 |
+| adc_ramp slow sample 1 | 0 | 0.1318 | 0.2850 | 1.6582 | 1632 |
+| adc_ramp slow sample 2 | 0 | 0.1250 | 0.2850 | 1.6521 | 1654 |
+| adc_ramp slow sample 3 | 0 | 0.1250 | 0.2850 | 1.5433 | 1565 |
+| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1437 |
+| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7355 | 1582 |
+| adc_ramp tt sample 2 | 0 | 0.0937 | 0.2850 | 1.7256 | 1583 |
+| adc_ramp tt sample 3 | 0 | 0.1181 | 0.2850 | 1.6347 | 1577 |
+| adc_vdd_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1628 |
 
-The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power at its default switching activity (the same CI run), on top of the supply current above. The activity of a conversion has not been applied yet. The transfer and DNL plot in doc/plots/adc_ramp_tt.png is from an earlier 6-bit build and has not been redrawn.
+The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power at its default switching activity (the same CI run), on top of the supply current above. The activity of a conversion has not been applied yet.
 
 ## Blocks
 
