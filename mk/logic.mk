@@ -7,7 +7,7 @@ LOGIC_WIDTHS  := 1 15
 IVERILOG      ?= iverilog
 VVP           ?= vvp
 
-.PHONY: logic logic-check flow
+.PHONY: logic logic-check flow power
 
 logic: $(foreach channels,$(LOGIC_WIDTHS),$(LOGIC_BUILD)/adc_logic_cosim_$(channels).vvp)
 
@@ -46,3 +46,7 @@ logic-check: $(foreach channels,$(LOGIC_WIDTHS),$(LOGIC_BUILD)/adc_logic_tb_$(ch
 
 flow:
 	logic/flow/run.sh
+
+# power of the routed design left by make flow, with the activity of a calibration and a conversion
+power:
+	logic/flow/power.sh

@@ -6,10 +6,10 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-crossings review-cal128
+	review-r16 review-r17 review-r22 review-crossings review-cal128
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-crossings review-cal128
+	review-r16 review-r17 review-r22 review-crossings review-cal128
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -97,6 +97,11 @@ review-r17: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow --at temp=-40,125 $(RECORD)
 	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow_lowres --at temp=-40,125 $(RECORD)
+
+# the routed logic with the activity of its own calibration and conversion, after a fresh flow
+review-r22: flow | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	logic/flow/power.sh $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)

@@ -130,3 +130,25 @@ The target prints `failures = N`, the failures of both testbenches, and `unknown
 | fast | sky130_fd_sc_hd__ff_100C_1v95 | ff, 1.98 V, 125 C |
 
 These are the nearest views the PDK provides. At this supply the cold ss view is slower than the hot one and the hot ff view faster than the cold one. The constraints carry a 5 % derate on every delay, 0.2 ns of setup and 0.05 ns of hold uncertainty, q input delays of 0.2 ns to 3 ns after the rising edge, and a 5 ns bound on rst_n with no hold check. The script prints route_violations (routing DRC errors, antenna violations, slew and capacitance violations), setup_slack_ns and hold_slack_ns (the worst of both corners) and the power of report_power at the default activity, and fails when a report is missing or cannot be read.
+
+## Power
+
+`make power` reports the power of the routed design that `make flow` leaves in build/flow, with the switching activity of a calibration and of conversions. logic/flow/power.sh simulates the routed netlist 6_final.v in Icarus with the functional cell models of sky130_fd_sc_hd and the testbench logic/tb/adc_logic_power_tb.sv. logic/flow/power.tcl then loads the routed database and its SPEF at one corner, reads one value change dump onto every pin with `read_vcd -scope adc_logic_power_tb/dut` and runs report_power. meas/power_report.py prints the internal, switching, leakage and total power and the supply current of every corner and window, the current being the total power over the VPWR voltage of the Liberty view. `make review-r22` reruns the flow first and records the printout in doc/review/review-r22.txt.
+
+| Corner | Liberty view | VPWR |
+|---|---|---|
+| tt | sky130_fd_sc_hd__tt_025C_1v80 | 1.80 V |
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 1.60 V |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 | 1.95 V |
+
+The testbench drives q from the comparator model of the logic bench with nominal trim weights (an offset within 28 mV, a step of 0.85 to 1.25 mV a unit and 0.3 mV of noise on every channel). It releases rst_n, lets the fifteen searches run and then converts 512 samples of a coherent sine of 15 periods (2.93 MHz) at -0.5 dBFS of the 0.8 to 1.0 V window. The flops of the routed netlist switch 1 ns after their clock edge (UNIT_DELAY), so that the zero-delay clock tree cannot race the data. The bench is run once per window, and each run writes only its own window to the dump. Each window opens and closes 2 ns after a rising edge, where no cell output moves, and edges are counted from the release of rst_n.
+
+| Window | Start | End | Cycles |
+|---|---|---|---|
+| cal | edge 0, with rst_n rising 1 ns after the window opens | edge 29, where cal_done rises | 29 |
+| convert | edge 29 | edge 541 | 512 |
+| whole | edge 0 | edge 541 | 541 |
+
+The bench checks every code as the logic bench does, that cal_done rises at edge 29 and that every code from 0 to 15 appears, and it counts unknown outputs. The run fails unless all of these counts are zero, every pin of the design is annotated from the dump (report_activity_annotation), the activity of every port equals that of the cell pins on its net, and OpenROAD gives no warning. The last includes the warning of read_vcd when the clock period of the dump differs from the SDC clock by more than 10 %.
+
+read_vcd of OpenROAD 26Q2 takes a vector value of one character as the value of every bit, which is right for x and z but not for 1. Icarus writes a vector of value 1 as b1, so power.sh rewrites it as b01. Without the rewrite the ports q and code read a wrong activity, and the port check fails.
