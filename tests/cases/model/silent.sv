@@ -1,0 +1,5 @@
+`timescale 1ns/1ps
+
+module adc_model_tb;
+  initial $finish;
+endmodule
