@@ -36,6 +36,8 @@ module adc_cal #(
   logic       decide;
   logic       count;
   logic [2:0] majority;
+  logic       idle;
+  logic       search_clk;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -44,12 +46,22 @@ module adc_cal #(
 
   assign reset_n = sync[1];
 
+  // the sequencer and the searches hold still from cal_done on, so their clock stops there
+  // until trim_load rises or a reset clears cal_done
+  assign idle = cal_done && !trim_load;
+
+  adc_clock_gate search_gate (
+    .clk       (clk),
+    .enable    (!idle),
+    .gated_clk (search_clk)
+  );
+
   // sequencer
   assign decide   = (state == SEARCH) && (phase == votes(bit_index));
   assign count    = (state == SEARCH) && (phase != 3'd0) && !decide;
   assign majority = (votes(bit_index) + 3'd1) >> 1;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge search_clk or negedge reset_n)
     if (!reset_n) begin
       state     <= START;
       cal       <= 1'b0;
@@ -111,7 +123,7 @@ module adc_cal #(
     logic [6:0] code;
     logic [2:0] ones;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge search_clk or negedge reset_n)
       if (!reset_n) begin
         code          <= 7'b1000000;
         ones          <= 3'd0;

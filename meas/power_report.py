@@ -186,10 +186,9 @@ def main(argv=None):
         return 2
 
     database = os.path.relpath(result["database"])
-    netlist = os.path.join(os.path.dirname(database), "6_final.v")
     print(f"Routed database {database} with its SPEF. The activity of every pin is read from a VCD of "
-          f"the routed netlist {netlist}, simulated by logic/tb/adc_logic_power_tb.sv with the "
-          f"sky130_fd_sc_hd cell models, one VCD per window.")
+          f"the netlist written from it with its antenna diodes, simulated by "
+          f"logic/tb/adc_logic_power_tb.sv with the sky130_fd_sc_hd cell models, one VCD per window.")
     for window, bench in result["windows"].items():
         print(f"window {window}: {bench['cycles']} cycles of 100 MHz, {bench['start_ns']:.3f} to "
               f"{bench['end_ns']:.3f} ns, bench failures 0, unknown outputs 0")

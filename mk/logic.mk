@@ -1,4 +1,4 @@
-LOGIC_RTL     := logic/adc_cal.sv logic/adc_encode.sv logic/adc_logic.sv
+LOGIC_RTL     := logic/adc_clock_gate.sv logic/adc_cal.sv logic/adc_encode.sv logic/adc_logic.sv
 LOGIC_COSIM   := $(LOGIC_RTL) logic/adc_logic_cosim.sv
 LOGIC_BENCH   := $(LOGIC_COSIM) logic/tb/adc_logic_tb.sv
 LOGIC_WRAPPER := $(LOGIC_COSIM) logic/tb/adc_logic_cosim_tb.sv

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [
+    "logic/adc_clock_gate.sv",
     "logic/adc_cal.sv",
     "logic/adc_encode.sv",
     "logic/adc_logic.sv",

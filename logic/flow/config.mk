@@ -5,7 +5,8 @@ export DESIGN_NAME     = adc_logic
 export DESIGN_NICKNAME = adc_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(LOGIC_ROOT)/logic/adc_cal.sv \
+export VERILOG_FILES = $(LOGIC_ROOT)/logic/adc_clock_gate.sv \
+                       $(LOGIC_ROOT)/logic/adc_cal.sv \
                        $(LOGIC_ROOT)/logic/adc_encode.sv \
                        $(LOGIC_ROOT)/logic/adc_logic.sv
 export SDC_FILE      = $(LOGIC_ROOT)/logic/flow/constraint.sdc

@@ -7,7 +7,7 @@ work=$root/build/power
 models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-for file in 6_final.odb 6_final.spef 6_final.sdc 6_final.v; do
+for file in 6_final.odb 6_final.spef 6_final.sdc; do
   if [ ! -f "$results/$file" ]; then
     echo "no routed design: $results/$file is missing, run make flow first" >&2
     exit 1
@@ -17,10 +17,19 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
-# routed netlist with the cell models; flops switch 1 ns after their clock edge so that the
-# zero-delay clock tree cannot race the data
+# routed netlist with its antenna diodes
+FLOW_RESULTS=$results POWER_NETLIST=$work/adc_logic_routed.v \
+  openroad -no_init -exit "$root/logic/flow/netlist.tcl" > "$work/netlist.log" 2>&1 \
+  || { cat "$work/netlist.log" >&2; exit 1; }
+if [ ! -s "$work/adc_logic_routed.v" ] || grep -q '\[\(WARNING\|ERROR\)' "$work/netlist.log"; then
+  cat "$work/netlist.log" >&2
+  echo "no routed netlist written to $work/adc_logic_routed.v" >&2
+  exit 1
+fi
+
+# flops switch 1 ns after their clock edge so that the zero-delay clock tree cannot race the data
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s adc_logic_power_tb -o "$work/adc_logic_power_tb.vvp" \
-  "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" \
+  "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$work/adc_logic_routed.v" \
   "$root/logic/tb/adc_logic_power_tb.sv" > "$work/build.log" 2>&1 \
   || { cat "$work/build.log" >&2; exit 1; }
 

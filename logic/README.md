@@ -4,7 +4,8 @@ The logic calibrates the fifteen comparator slices at start-up and then turns th
 
 | Module | Content |
 |---|---|
-| adc_cal | Reset synchroniser, start-up sequencer, one search of the 7-bit trim per channel with majority votes, trim override |
+| adc_cal | Reset synchroniser, start-up sequencer, one search of the 7-bit trim per channel with majority votes, trim override, clock gate of the sequencer and the searches |
+| adc_clock_gate | Integrated clock gate, the library cell sky130_fd_sc_hd__dlclkp_1 in synthesis and a model of it in simulation |
 | adc_encode | Thermometer register, three-input majority bubble correction, count of ones, output register |
 | adc_logic | Top of the logic, with the falling-edge register that samples q |
 | adc_logic_cosim | Wrapper for ngspice d_cosim with the co-simulation bit order |
@@ -54,6 +55,12 @@ A bit on trial is set at one edge and the latch decides at the next, so the prea
 The search tests the bits in order from bit 6 to bit 0, as a binary search would. Because the bits below each of bits 6, 5 and 4 outweigh it by 7 units, a wrong decision on one of these bits, from noise or from a random error of the exchanged weights, is taken back by the bits that follow.
 
 A search that ends at 0000000 or 1111111 is kept and flagged, since the offset is then beyond the trim range. A pattern of weighted value 63 is not flagged, and patterns loaded through trim_load set no flag.
+
+## Clock gating
+
+The sequencer and the fifteen searches (181 registers after synthesis) hold still once cal_done is high, so their clock search_clk is stopped there. It comes from a clock gate in adc_cal whose enable is low exactly while cal_done is high and trim_load is low. The last edge that passes is edge 29, at which cal_done rises, and from edge 30 on the trim, state and range_flag registers keep their values without a clock. A reset clears cal_done and opens the gate again, and trim_load keeps it open for as long as it is high. The reset synchroniser, the falling-edge register of q, the thermometer register and the output register stay on clk.
+
+adc_clock_gate instantiates the library's latch-based gate sky130_fd_sc_hd__dlclkp_1 when SYNTHESIS is defined, which Yosys does. The enable passes a latch that is transparent while clk is low and is ANDed with clk behind it, so the gated clock cannot glitch when the enable changes. The library cell is used rather than a latch and an AND gate inferred from the RTL, because one cell cannot be split by synthesis or placement, and its Liberty view carries the setup and hold checks of the enable. Icarus has no cell models loaded, so outside synthesis the module holds a behavioural latch and AND gate of the same function.
 
 ## Co-simulation
 
@@ -129,11 +136,11 @@ The target prints `failures = N`, the failures of both testbenches, and `unknown
 | slow | sky130_fd_sc_hd__ss_n40C_1v60 | ss, 1.62 V, -40 C |
 | fast | sky130_fd_sc_hd__ff_100C_1v95 | ff, 1.98 V, 125 C |
 
-These are the nearest views the PDK provides. At this supply the cold ss view is slower than the hot one and the hot ff view faster than the cold one. The constraints carry a 5 % derate on every delay, 0.2 ns of setup and 0.05 ns of hold uncertainty, q input delays of 0.2 ns to 3 ns after the rising edge, and a 5 ns bound on rst_n with no hold check. The script prints route_violations (routing DRC errors, antenna violations, slew and capacitance violations), setup_slack_ns and hold_slack_ns (the worst of both corners) and the power of report_power at the default activity, and fails when a report is missing or cannot be read.
+These are the nearest views the PDK provides. At this supply the cold ss view is slower than the hot one and the hot ff view faster than the cold one. Clock tree synthesis builds a tree of its own below the clock gate for the registers on search_clk and balances its latency against the registers on clk with delay buffers in the clk branch. The constraints carry a 5 % derate on every delay, 0.2 ns of setup and 0.05 ns of hold uncertainty, q input delays of 0.2 ns to 3 ns after the rising edge, and a 5 ns bound on rst_n with no hold check. The script prints route_violations (routing DRC errors, antenna violations, slew and capacitance violations), setup_slack_ns and hold_slack_ns (the worst of both corners) and the power of report_power at the default activity, and fails when a report is missing or cannot be read.
 
 ## Power
 
-`make power` reports the power of the routed design that `make flow` leaves in build/flow, with the switching activity of a calibration and of conversions. logic/flow/power.sh simulates the routed netlist 6_final.v in Icarus with the functional cell models of sky130_fd_sc_hd and the testbench logic/tb/adc_logic_power_tb.sv. logic/flow/power.tcl then loads the routed database and its SPEF at one corner, reads one value change dump onto every pin with `read_vcd -scope adc_logic_power_tb/dut` and runs report_power. meas/power_report.py prints the internal, switching, leakage and total power and the supply current of every corner and window, the current being the total power over the VPWR voltage of the Liberty view. `make review-r22` reruns the flow first and records the printout in doc/review/review-r22.txt.
+`make power` reports the power of the routed design that `make flow` leaves in build/flow, with the switching activity of a calibration and of conversions. logic/flow/power.sh writes the netlist of the routed database with logic/flow/netlist.tcl and simulates it in Icarus with the functional cell models of sky130_fd_sc_hd and the testbench logic/tb/adc_logic_power_tb.sv. The flow's own 6_final.v leaves out the antenna diodes that routing may insert, and the pin of such a diode would then get no activity from the dump, so netlist.tcl leaves out only the cells without signal pins. logic/flow/power.tcl then loads the routed database and its SPEF at one corner, reads one value change dump onto every pin with `read_vcd -scope adc_logic_power_tb/dut` and runs report_power. meas/power_report.py prints the internal, switching, leakage and total power and the supply current of every corner and window, the current being the total power over the VPWR voltage of the Liberty view. `make review-r22` reruns the flow first and records the printout in doc/review/review-r22.txt.
 
 | Corner | Liberty view | VPWR |
 |---|---|---|
@@ -152,3 +159,16 @@ The testbench drives q from the comparator model of the logic bench with nominal
 The bench checks every code as the logic bench does, that cal_done rises at edge 29 and that every code from 0 to 15 appears, and it counts unknown outputs. The run fails unless all of these counts are zero, every pin of the design is annotated from the dump (report_activity_annotation), the activity of every port equals that of the cell pins on its net, and OpenROAD gives no warning. The last includes the warning of read_vcd when the clock period of the dump differs from the SDC clock by more than 10 %.
 
 read_vcd of OpenROAD 26Q2 takes a vector value of one character as the value of every bit, which is right for x and z but not for 1. Icarus writes a vector of value 1 as b1, so power.sh rewrites it as b01. Without the rewrite the ports q and code read a wrong activity, and the port check fails.
+
+The figures of doc/review/review-r22.txt are given below. In conversion the clock of the sequencer and the searches is stopped, and only the clock tree of clk, the clock gate's own input and the 36 registers on clk switch with the clock. Without the clock gate the logic drew 1.91 mW (1.06 mA) at tt in conversion.
+
+| Corner | Window | Internal (mW) | Switching (mW) | Total (mW) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | cal | 1.6104 | 0.6712 | 2.2817 | 1.2676 |
+| tt | convert | 0.4213 | 0.1213 | 0.5426 | 0.3014 |
+| slow | cal | 1.2357 | 0.5008 | 1.7366 | 1.0853 |
+| slow | convert | 0.3243 | 0.0900 | 0.4143 | 0.2589 |
+| fast | cal | 1.9855 | 0.8136 | 2.8217 | 1.4470 |
+| fast | convert | 0.5255 | 0.1471 | 0.6945 | 0.3562 |
+
+Leakage is below 0.01 uW at tt and slow and 22 uW at fast.
