@@ -45,6 +45,8 @@ test: all unit pending signoff
 
 include mk/review.mk
 include mk/extract.mk
+include mk/model.mk
+include mk/params.mk
 
 clean:
 	rm -rf build

@@ -19,8 +19,8 @@ xckn2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
-* lvt 10/0.5, the area of the nmos pair it replaces, so the load on the preamplifier outputs and the
-* threshold area stay as they were
+* lvt 10/0.5, 5 um2 of gate a side, since the preamplifier's gain of about 1.3 barely divides the
+* latch's mismatch
 xin1 dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin2 dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

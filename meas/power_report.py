@@ -5,9 +5,11 @@ Usage: python3 meas/power_report.py RUN_FOLDER
 
 RUN_FOLDER is build/power of logic/flow/power.sh. It holds sim_WINDOW.log of the gate-level
 bench and power_CORNER_WINDOW.log of OpenROAD for every corner and window. The supply current
-is the total power over the VPWR voltage of the corner's Liberty view. Any missing file or
-line, a failed bench, a pin whose activity is not from the VCD, a port that disagrees with its
-net, or a warning of OpenROAD stops the script with exit 2.
+is the total power over the VPWR voltage of the corner's Liberty view, and the highest current
+of the three corners is printed for conversion and for calibration. Any missing file or line, a
+failed bench, a pin whose activity is not from the VCD, a port that disagrees with its net, a
+total that is not the sum of its parts or groups, or a warning of OpenROAD stops the script with
+exit 2.
 """
 
 import math
@@ -131,19 +133,26 @@ def read_power(path, corner, window):
         "pins": read_annotation(path, text),
     }
     columns = ["internal", "switching", "leakage", "total"]
+    groups = {}
     for group in POWER_GROUPS:
-        single(path, rf"^{group}\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+%\s*$", text, f"{group} power")
-    for column, value in zip(columns, single(path, r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$",
-                                             text, "total power")):
-        try:
-            result[column] = float(value)
-        except ValueError:
-            raise ReportError(f"{path}: {column} power is {value!r}, not a number")
-        if not math.isfinite(result[column]) or result[column] < 0:
-            raise ReportError(f"{path}: {column} power is {value}")
+        values = single(path, rf"^{group}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", text,
+                        f"{group} power")
+        groups[group] = {}
+        for column, value in zip(columns, values):
+            try:
+                groups[group][column] = float(value)
+            except ValueError:
+                raise ReportError(f"{path}: {group} {column} power is {value!r}, not a number")
+            if not math.isfinite(groups[group][column]) or groups[group][column] < 0:
+                raise ReportError(f"{path}: {group} {column} power is {value}")
+    result.update(groups.pop("Total"))
     parts = result["internal"] + result["switching"] + result["leakage"]
     if result["total"] <= 0 or abs(parts - result["total"]) > 1e-4 * result["total"]:
         raise ReportError(f"{path}: total power {result['total']} is not the sum of its parts {parts}")
+    summed = sum(group["total"] for group in groups.values())
+    if abs(summed - result["total"]) > 1e-4 * result["total"]:
+        raise ReportError(f"{path}: total power {result['total']} is not the sum of its groups {summed}")
+    result["groups"] = {group: values["total"] for group, values in groups.items()}
     return result
 
 
@@ -170,7 +179,8 @@ def figures(folder):
         liberties = {row["liberty"] for row in rows if row["corner"] == corner}
         if len(liberties) != 1:
             raise ReportError(f"the {corner} logs name {len(liberties)} Liberty views, expected one")
-    worst = max((row for row in rows if row["window"] == "convert"), key=lambda row: row["current"])
+    worst = {window: max((row for row in rows if row["window"] == window), key=lambda row: row["current"])
+             for window in ["convert", "cal"]}
     return {"windows": windows, "rows": rows, "database": databases.pop(), "worst": worst}
 
 
@@ -202,12 +212,31 @@ def main(argv=None):
               f"| {row['internal'] * 1e3:.4f} | {row['switching'] * 1e3:.4f} | {row['leakage'] * 1e9:.3f} "
               f"| {row['total'] * 1e3:.4f} | {row['current'] * 1e3:.4f} | {row['pins']} |")
     print()
+    print("| Corner | Window | Sequential (mW) | Combinational (mW) | Clock (mW) |")
+    print("|---|---|---|---|---|")
+    for row in result["rows"]:
+        groups = row["groups"]
+        print(f"| {row['corner']} | {row['window']} | {groups['Sequential'] * 1e3:.4f} "
+              f"| {groups['Combinational'] * 1e3:.4f} | {groups['Clock'] * 1e3:.4f} |")
+
+    # each corner at its own supply
+    print()
+    print("| Corner | VPWR (V) | Conversion (mW) | Conversion (mA) | Calibration (mW) | Calibration (mA) |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        rows = {row["window"]: row for row in result["rows"] if row["corner"] == corner}
+        print(f"| {corner} | {rows['convert']['voltage']:.2f} "
+              f"| {rows['convert']['total'] * 1e3:.4f} | {rows['convert']['current'] * 1e3:.4f} "
+              f"| {rows['cal']['total'] * 1e3:.4f} | {rows['cal']['current'] * 1e3:.4f} |")
+
+    print()
     for row in result["rows"]:
         print(f"logic_power_{row['corner']}_{row['window']}_mw = {row['total'] * 1e3:.4f}")
         print(f"logic_current_{row['corner']}_{row['window']}_ma = {row['current'] * 1e3:.4f}")
-    worst = result["worst"]
-    print(f"highest current in conversion at the {worst['corner']} corner")
-    print(f"logic_current_convert_ma = {worst['current'] * 1e3:.4f}")
+    for window, name in [("convert", "conversion"), ("cal", "calibration")]:
+        worst = result["worst"][window]
+        print(f"highest current in {name} at the {worst['corner']} corner")
+        print(f"logic_current_{window}_ma = {worst['current'] * 1e3:.4f}")
     return 0
 
 

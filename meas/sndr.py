@@ -10,10 +10,14 @@ so it is coprime with 4096 and the sine is coherent, with all of its power in bi
 Exactly 4096 lines follow, each holding one output code as a decimal integer from 0 to
 15. Anything else is rejected, including blank lines, comments and extra fields.
 
+The sign-off figure takes 4096 samples. A longer record is read with --samples N, for
+a power of two N, and C must then be coprime with N and below N/2.
+
 Full scale is the 0.8 to 1.0 V window at the input sources, a sine of 0.1 V amplitude
 about 0.9 V. The codes are taken as values directly, since the DC bin is excluded. The
-DFT is taken without a window. The signal is the power in bins C and 4096 - C, and noise
-and distortion are the power in every other bin except DC.
+DFT is taken without a window. The signal is the power in bins C and N - C, and noise
+and distortion are the power in every other bin except DC. With --spur the largest
+other bin is given as well, in dB below the signal.
 
 A record whose strongest tone is not in bin C is rejected, because its header does not
 match its stimulus. One bin can outweigh the signal only where SNDR is below 0 dB, so
@@ -39,7 +43,9 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, expected=SAMPLES):
+    if expected < 4 or expected & (expected - 1):
+        raise RecordError(f"{expected} samples is not a power of two")
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -51,14 +57,14 @@ def read_record(path):
     header = lines[0].split()
     if (len(header) != 4 or header[0] != "samples" or header[2] != "cycles"
             or not all(INTEGER.fullmatch(field) for field in header[1::2])):
-        raise RecordError(f"{path} line 1: expected 'samples {SAMPLES} cycles C'")
+        raise RecordError(f"{path} line 1: expected 'samples {expected} cycles C'")
     samples, cycles = int(header[1]), int(header[3])
-    if samples != SAMPLES:
-        raise RecordError(f"{path}: header gives {samples} samples, the record must hold {SAMPLES}")
-    if not 0 < cycles < SAMPLES // 2:
-        raise RecordError(f"{path}: {cycles} cycles is outside 1 to {SAMPLES // 2 - 1}")
-    if math.gcd(cycles, SAMPLES) != 1:
-        raise RecordError(f"{path}: {cycles} cycles is not coprime with {SAMPLES} samples, "
+    if samples != expected:
+        raise RecordError(f"{path}: header gives {samples} samples, the record must hold {expected}")
+    if not 0 < cycles < samples // 2:
+        raise RecordError(f"{path}: {cycles} cycles is outside 1 to {samples // 2 - 1}")
+    if math.gcd(cycles, samples) != 1:
+        raise RecordError(f"{path}: {cycles} cycles is not coprime with {samples} samples, "
                           "so the sine is not coherent")
 
     codes = []
@@ -106,27 +112,41 @@ def fft(values):
     return data
 
 
-def sndr_db(codes, cycles):
+def one_sided(codes, cycles):
+    """Power in bins 1 to N/2, each bin with its mirror, Nyquist alone; index 0 is bin 1."""
     size = len(codes)
     power = [abs(term) ** 2 for term in fft(codes)]
-    total = sum(power[1:])
-    if total == 0:
+    if sum(power[1:]) == 0:
         raise RecordError("the codes are constant, there is no tone")
 
-    # one-sided bins, nyquist alone
     pairs = [power[k] + power[size - k] for k in range(1, size // 2)] + [power[size // 2]]
     strongest = max(range(len(pairs)), key=pairs.__getitem__) + 1
     if strongest != cycles:
         raise RecordError(f"the strongest tone is in bin {strongest}, the header gives {cycles} cycles")
+    return pairs
 
+
+def sndr_db(codes, cycles):
+    pairs = one_sided(codes, cycles)
     signal = pairs[cycles - 1]
-    rest = total - signal
+    rest = sum(pairs) - signal
     if rest <= 0:
         raise RecordError("no noise or distortion in the record, SNDR is not finite")
     value = 10 * math.log10(signal / rest)
     if not math.isfinite(value):
         raise RecordError("SNDR is not finite")
     return value
+
+
+def largest_spur(codes, cycles):
+    """Bin and level in dB relative to the signal of the strongest bin other than DC and the signal."""
+    pairs = one_sided(codes, cycles)
+    signal = pairs[cycles - 1]
+    others = [k for k in range(len(pairs)) if k != cycles - 1]
+    spur = max(others, key=pairs.__getitem__)
+    if pairs[spur] <= 0:
+        raise RecordError("no bin besides the signal holds power, the spur is not finite")
+    return spur + 1, 10 * math.log10(pairs[spur] / signal)
 
 
 def enob(value_db):
@@ -152,19 +172,25 @@ def record_text(cycles, codes):
     return "\n".join(lines) + "\n"
 
 
-def measure(path):
-    cycles, codes = read_record(path)
+def measure(path, samples=SAMPLES, spur=False):
+    cycles, codes = read_record(path, samples)
     try:
         value = sndr_db(codes, cycles)
+        results = {"sndr_db": value, "enob": enob(value), "signal_bin": cycles, "samples": len(codes)}
+        if spur:
+            results["spur_bin"], results["spur_dbc"] = largest_spur(codes, cycles)
     except RecordError as error:
         raise RecordError(f"{path}: {error}")
-    return {"sndr_db": value, "enob": enob(value), "signal_bin": cycles, "samples": len(codes)}
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("record", nargs="?",
                         help="sine record (default: record.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help=f"samples the record must hold, a power of two (default {SAMPLES})")
+    parser.add_argument("--spur", action="store_true", help="give the largest spur as well")
     arguments = parser.parse_args(argv)
 
     path = arguments.record
@@ -176,7 +202,7 @@ def main(argv=None):
         path = os.path.join(folder, "record.txt")
 
     try:
-        results = measure(path)
+        results = measure(path, arguments.samples, arguments.spur)
     except RecordError as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 2
@@ -185,6 +211,9 @@ def main(argv=None):
     print(f"enob = {results['enob']:.3f}")
     print(f"signal_bin = {results['signal_bin']}")
     print(f"samples = {results['samples']}")
+    if arguments.spur:
+        print(f"spur_bin = {results['spur_bin']}")
+        print(f"spur_dbc = {results['spur_dbc']:.3f}")
     return 0
 
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Build and run the testbench of the converter model in Icarus Verilog."""
+"""Build and run a testbench of the converter model in Icarus Verilog.
+
+Every bench prints exactly one line 'failures = N'.
+"""
 
 import argparse
 import re
@@ -16,8 +19,9 @@ SOURCES = [
     "model/adc_model.sv",
 ]
 BENCH = "model/tb/adc_model_tb.sv"
-TOP = "adc_model_tb"
 COUNT = re.compile(r"failures = (\d+)")
+MODULE = re.compile(r"^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)", re.MULTILINE)
+PLUSARG = re.compile(r"\+[A-Za-z_][A-Za-z0-9_]*(=.*)?")
 
 
 class ModelRunError(Exception):
@@ -41,13 +45,26 @@ def count_failures(text):
     return counts[0]
 
 
+def top_module(bench):
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise ModelRunError(f"cannot read {bench}: {error.strerror}")
+    match = MODULE.search(text)
+    if match is None:
+        raise ModelRunError(f"{bench} declares no module")
+    return match.group(1)
+
+
 def build(bench, folder, seed=None):
+    top = top_module(bench)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "adc_model_tb.vvp"
+    program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(program)]
+    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program)]
     if seed is not None:
-        command += ["-P", f"{TOP}.SEED={seed}"]
+        command += ["-P", f"{top}.SEED={seed}"]
     command += [str(ROOT / source) for source in SOURCES] + [str(bench)]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
@@ -59,10 +76,13 @@ def build(bench, folder, seed=None):
     return program
 
 
-def simulate(program, timeout):
+def simulate(program, timeout, plusargs=()):
+    for plusarg in plusargs:
+        if not PLUSARG.fullmatch(plusarg):
+            raise ModelRunError(f"'{plusarg}' is not a plusarg of the form +name or +name=value")
     try:
-        result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                                timeout=timeout)
+        result = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True,
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise ModelRunError("vvp is not installed")
     except subprocess.TimeoutExpired as expired:
@@ -81,14 +101,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bench", type=Path, default=ROOT / BENCH)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "model")
-    parser.add_argument("--seed", type=int)
-    parser.add_argument("--timeout", type=float, default=120.0)
+    parser.add_argument("--seed", type=int, help="the bench's SEED parameter, set when it is built")
+    parser.add_argument("--timeout", type=float, default=120.0, help="s")
+    parser.add_argument("plusargs", nargs="*", metavar="+NAME=VALUE",
+                        help="passed to vvp, for example +params=model/params/tt.txt +seed=3")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.bench.is_file():
             raise ModelRunError(f"missing {arguments.bench}")
         program = build(arguments.bench, arguments.build, arguments.seed)
-        failures = count_failures(simulate(program, arguments.timeout))
+        failures = count_failures(simulate(program, arguments.timeout, arguments.plusargs))
     except ModelRunError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2

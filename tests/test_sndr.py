@@ -175,6 +175,89 @@ def test_ideal_codes_need_15_transitions():
         sndr.ideal_codes(4096, CYCLES, -0.5, IDEAL[:-1])
 
 
+# long records and the largest spur
+
+LONG = 65536
+LONG_CYCLES = 1967
+
+
+def long_record(folder):
+    codes = sndr.ideal_codes(LONG, LONG_CYCLES, -0.5, IDEAL)
+    path = folder / "long.txt"
+    path.write_text(sndr.record_text(LONG_CYCLES, codes))
+    return path
+
+
+def two_tones(first, second):
+    """Codes of a sine in bin 123 with tones of the given amplitudes, in codes, in bins 301 and 517."""
+    return [round(7.5 + 5 * math.sin(2 * math.pi * CYCLES * n / 4096)
+                  + first * math.sin(2 * math.pi * 301 * n / 4096)
+                  + second * math.sin(2 * math.pi * 517 * n / 4096)) for n in range(4096)]
+
+
+def test_long_record_known_answer(tmp_path):
+    result = run("--samples", LONG, "--spur", long_record(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["sndr_db"]) == pytest.approx(25.894, abs=0.002)
+    assert int(values["samples"]) == LONG
+    assert int(values["signal_bin"]) == LONG_CYCLES
+    assert int(values["spur_bin"]) == 19045
+    assert float(values["spur_dbc"]) == pytest.approx(-36.023, abs=0.002)
+
+
+def test_long_record_needs_its_sample_count(tmp_path):
+    result = run(long_record(tmp_path))
+    assert result.returncode == 2
+    assert "must hold 4096" in result.stderr
+    result = run("--samples", LONG, CASES / "ideal.txt")
+    assert result.returncode == 2
+    assert f"must hold {LONG}" in result.stderr
+
+
+@pytest.mark.parametrize("samples", ["3000", "0", "-4096"])
+def test_sample_count_not_a_power_of_two_fails(samples):
+    result = run("--samples", samples, CASES / "ideal.txt")
+    assert result.returncode == 2
+    assert "power of two" in result.stderr
+    assert "sndr_db" not in result.stdout
+
+
+def test_long_record_even_cycles_fail(tmp_path):
+    lines = long_record(tmp_path).read_text().splitlines()
+    path = write(tmp_path, [f"samples {LONG} cycles 1966"] + lines[1:])
+    result = run("--samples", LONG, path)
+    assert result.returncode == 2
+    assert "not coprime" in result.stderr
+
+
+@pytest.mark.parametrize("first, second, spur_bin", [(1.5, 0.7, 301), (0.7, 1.5, 517)])
+def test_spur_is_the_larger_tone(first, second, spur_bin):
+    # about 20 log10(1.5 / 5) below the signal, less a little of the quantiser's own error
+    found, level = sndr.largest_spur(two_tones(first, second), CYCLES)
+    assert found == spur_bin
+    assert level == pytest.approx(20 * math.log10(1.5 / 5), abs=0.2)
+
+
+def test_spur_agrees_with_direct_dft():
+    size, cycles = 256, 7
+    codes = [round(7.5 + 6 * math.sin(2 * math.pi * cycles * n / size)) for n in range(size)]
+    direct = []
+    for k in range(1, size // 2 + 1):
+        term = sum(code * complex(math.cos(2 * math.pi * k * n / size), -math.sin(2 * math.pi * k * n / size))
+                   for n, code in enumerate(codes))
+        direct.append(abs(term) ** 2 * (1 if k == size // 2 else 2))
+    signal = direct[cycles - 1]
+    spur = max((k for k in range(len(direct)) if k != cycles - 1), key=direct.__getitem__)
+    found, level = sndr.largest_spur(codes, cycles)
+    assert found == spur + 1
+    assert level == pytest.approx(10 * math.log10(direct[spur] / signal), abs=1e-9)
+
+
+def test_spur_line_only_when_asked():
+    assert "spur" not in run(CASES / "ideal.txt").stdout
+
+
 # garbled or missing records
 
 def garbled(lines):

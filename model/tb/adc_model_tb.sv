@@ -1,8 +1,12 @@
 `timescale 1ns/1ps
 
 module adc_model_tb;
+  import adc_model_units::*;
 
   parameter int SEED = 1;
+
+  // the parameter files beside this bench hold the log law at the settings of dut and planted
+  localparam string HERE = `__FILE__;
 
   localparam int  CHANNELS    = 15;
   localparam int  LATENCY     = 2;
@@ -15,6 +19,7 @@ module adc_model_tb;
   localparam real PROBE       = 0.3e-3;
   localparam real TAP_ERROR   = 1e-6;
   localparam real LAW_ERROR   = 1e-5;
+  localparam real LAW_ID_GM   = 64.2e-3;
 
   // transition against its slice's threshold: half a ramp step plus four sigma of noise
   localparam real TRANSITION_ERROR = RAMP_STEP / 2 + 4 * NOISE_RMS;
@@ -30,20 +35,26 @@ module adc_model_tb;
   real         refp = 1.0;
   real         refn = 0.8;
 
-  wire         cal;
   wire         cal_done;
   wire  [3:0]  code;
   wire  [14:0] range_flag;
-  wire         planted_cal;
   wire         planted_done;
   wire  [3:0]  planted_code;
   wire  [14:0] planted_flag;
+  wire         twin_done;
+  wire  [3:0]  twin_code;
+  wire  [14:0] twin_flag;
+  wire         planted_twin_done;
+  wire  [3:0]  planted_twin_code;
+  wire  [14:0] planted_twin_flag;
 
   real         offset [CHANNELS];
+  real         model_residual [CHANNELS];
   int          codes [STEPS];
   int          failures = 0;
   int          messages = 0;
   int          unknown_outputs = 0;
+  int          twin_differences = 0;
 
   adc_model #(
     .SEED      (SEED),
@@ -56,7 +67,6 @@ module adc_model_tb;
     .vin        (vin),
     .refp       (refp),
     .refn       (refn),
-    .cal        (cal),
     .cal_done   (cal_done),
     .code       (code),
     .range_flag (range_flag)
@@ -80,15 +90,59 @@ module adc_model_tb;
     .vin        (vin),
     .refp       (refp),
     .refn       (refn),
-    .cal        (planted_cal),
     .cal_done   (planted_done),
     .code       (planted_code),
     .range_flag (planted_flag)
   );
 
+  // the same two converters with their parameters read from files written from the log law,
+  // named at time 0
+  adc_model #(
+    .SEED (SEED)
+  ) twin (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .trim_load  (1'b0),
+    .trim_in    (105'd0),
+    .vin        (vin),
+    .refp       (refp),
+    .refn       (refn),
+    .cal_done   (twin_done),
+    .code       (twin_code),
+    .range_flag (twin_flag)
+  );
+
+  adc_model #(
+    .OFFSET_GIVEN (PLANTED_ENDS),
+    .OFFSET_1     (-RAIL_OFFSET),
+    .OFFSET_15    (RAIL_OFFSET)
+  ) planted_twin (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .trim_load  (1'b0),
+    .trim_in    (105'd0),
+    .vin        (vin),
+    .refp       (refp),
+    .refn       (refn),
+    .cal_done   (planted_twin_done),
+    .code       (planted_twin_code),
+    .range_flag (planted_twin_flag)
+  );
+
   for (genvar k = 0; k < CHANNELS; k++) begin : probe
     assign offset[k] = dut.slice[k].comparator.offset;
+    assign model_residual[k] = dut.slice[k].comparator.residual;
   end
+
+  // file beside a source file
+  function automatic string folder(input string source, input string name);
+    int slash;
+    slash = -1;
+    for (int i = 0; i < source.len(); i++)
+      if (source[i] == "/") slash = i;
+    if (slash < 0) folder = name;
+    else           folder = {source.substr(0, slash), name};
+  endfunction
 
   always #5 clk = ~clk;
 
@@ -107,17 +161,13 @@ module adc_model_tb;
       fail($sformatf("%s is %.7g, expected %.7g", name, actual, expected));
   endtask
 
-  function automatic int units(input logic [6:0] pattern);
-    units = dut.slice[0].comparator.units(pattern);
-  endfunction
-
-  function automatic real trim_law(input int value, input bit half);
-    trim_law = dut.slice[0].comparator.trim_law(value, half);
+  function automatic real law(input int value, input bit half);
+    law = log_balance(LAW_ID_GM, value, half);
   endfunction
 
   function automatic real step_at(input int value);
-    step_at = value < 71 ? trim_law(value + 1, 1'b1) - trim_law(value, 1'b1)
-                         : trim_law(71, 1'b1) - trim_law(70, 1'b1);
+    step_at = value < 71 ? law(value, 1'b1) - law(value + 1, 1'b1)
+                         : law(70, 1'b1) - law(71, 1'b1);
   endfunction
 
   function automatic logic [6:0] trim_of(input int k);
@@ -126,7 +176,7 @@ module adc_model_tb;
 
   // threshold error left in conversion, with the half-step unit in
   function automatic real residual(input int k);
-    residual = offset[k] - trim_law(units(trim_of(k)), 1'b1);
+    residual = offset[k] + law(units(trim_of(k)), 1'b1);
   endfunction
 
   function automatic real ramp(input int index);
@@ -142,8 +192,17 @@ module adc_model_tb;
   end
 
   always @(negedge clk)
-    if ((^{cal, cal_done, code, range_flag}) === 1'bx)
+    if ((^{dut.cal, cal_done, code, range_flag}) === 1'bx)
       unknown_outputs++;
+
+  // the twins must decide exactly as the law does on every edge
+  always @(negedge clk)
+    if ({dut.q, dut.trim, dut.cal, cal_done, code, range_flag}
+        !== {twin.q, twin.trim, twin.cal, twin_done, twin_code, twin_flag}
+        || {planted.q, planted.trim, planted.cal, planted_done, planted_code, planted_flag}
+        !== {planted_twin.q, planted_twin.trim, planted_twin.cal, planted_twin_done,
+             planted_twin_code, planted_twin_flag})
+      twin_differences++;
 
   task automatic check_ladder();
     for (int k = 0; k < CHANNELS; k++)
@@ -153,18 +212,43 @@ module adc_model_tb;
     expect_near("tap 15, half bottom segment", planted.tap[14], 0.9806452, TAP_ERROR);
   endtask
 
-  // known answers of the trim law at Id/gm = 64.2 mV
+  // known answers of the log law at Id/gm = 64.2 mV; a higher value puts more units on outp and
+  // balances at a lower input difference
   task automatic check_law();
     if (units(7'b0010000) != 8 || units(7'b0001000) != 8 || units(7'b0100000) != 16)
       fail("weights of bits 5, 4 and 3 are not 16, 8 and 8 units");
     if (units(HIGH_RAIL) != 71 || units(ZERO_OFFSET) != 35)
       fail("patterns 1111111 and 1000011 do not weigh 71 and 35 units");
-    expect_near("law at 35 in calibration", trim_law(35, 1'b0), -0.7254314e-3, LAW_ERROR);
-    expect_near("law at 36 in calibration", trim_law(36, 1'b0), 0.7254314e-3, LAW_ERROR);
-    expect_near("law at 35 in conversion", trim_law(35, 1'b1), 0.0, LAW_ERROR);
-    expect_near("law at 0 in calibration", trim_law(0, 1'b0), -54.56934e-3, LAW_ERROR);
-    expect_near("law at 71 in calibration", trim_law(71, 1'b0), 54.56934e-3, LAW_ERROR);
-    expect_near("step at mid code", trim_law(36, 1'b0) - trim_law(35, 1'b0), 1.450863e-3, LAW_ERROR);
+    expect_near("balance at 35 in calibration", law(35, 1'b0), 0.7254314e-3, LAW_ERROR);
+    expect_near("balance at 36 in calibration", law(36, 1'b0), -0.7254314e-3, LAW_ERROR);
+    expect_near("balance at 35 in conversion", law(35, 1'b1), 0.0, LAW_ERROR);
+    expect_near("balance at 0 in calibration", law(0, 1'b0), 54.56934e-3, LAW_ERROR);
+    expect_near("balance at 71 in calibration", law(71, 1'b0), -54.56934e-3, LAW_ERROR);
+    expect_near("step at mid code", law(35, 1'b0) - law(36, 1'b0), 1.450863e-3, LAW_ERROR);
+    for (int value = 0; value < VALUES; value++)
+      if (dut.balance_calibration[value] != law(value, 1'b0)
+          || dut.balance_conversion[value] != law(value, 1'b1))
+        fail($sformatf("dut's balance at %0d is not the law's", value));
+  endtask
+
+  // the files' tables, ladders and settings against the law's, bit for bit
+  task automatic check_files();
+    if (twin.corner != "law" || planted_twin.corner != "law_planted")
+      fail($sformatf("corners read as '%s' and '%s'", twin.corner, planted_twin.corner));
+    for (int value = 0; value < VALUES; value++)
+      if (twin.balance_calibration[value] != dut.balance_calibration[value]
+          || twin.balance_conversion[value] != dut.balance_conversion[value]
+          || planted_twin.balance_calibration[value] != planted.balance_calibration[value]
+          || planted_twin.balance_conversion[value] != planted.balance_conversion[value])
+        fail($sformatf("balance %0d read from file differs from the law", value));
+    for (int k = 0; k < CHANNELS; k++)
+      if (twin.tap[k] != dut.tap[k] || planted_twin.tap[k] != planted.tap[k])
+        fail($sformatf("tap %0d from file differs", k + 1));
+    if (twin.noise_rms != NOISE_RMS || twin.offset_sigma != dut.offset_sigma
+        || twin.source_ohms != 0.0 || planted_twin.source_ohms != 50.0
+        || planted_twin.noise_rms != 0.0 || twin.unit_sigma != 0.0)
+      fail("scalars read from file differ");
+    expect_near("Id/gm from the table's span", twin.id_gm, LAW_ID_GM, 1e-12);
   endtask
 
   task automatic check_search();
@@ -182,6 +266,7 @@ module adc_model_tb;
       if (!(error >= -step && error <= step))
         fail($sformatf("slice %0d residual %.3f mV, beyond one step of %.3f mV",
                        k + 1, error * 1e3, step * 1e3));
+      expect_near($sformatf("slice %0d residual of the model", k + 1), model_residual[k], error, 1e-12);
     end
     if (range_flag !== '0)
       fail($sformatf("range_flag %b", range_flag));
@@ -247,9 +332,12 @@ module adc_model_tb;
     int done_edge;
 
     $timeformat(-9, 1, " ns", 0);
+    twin.params = folder(HERE, "law.txt");
+    planted_twin.params = folder(HERE, "law_planted.txt");
     #1;
     check_ladder();
     check_law();
+    check_files();
 
     // calibration with vin at 0 V, as at power-up
     repeat (3) @(posedge clk);
@@ -282,6 +370,8 @@ module adc_model_tb;
 
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs != 0) fail("unknown outputs");
+    $display("twin_differences = %0d", twin_differences);
+    if (twin_differences != 0) fail("the converters read from file decided otherwise than the law");
     $display("failures = %0d", failures);
     $finish;
   end

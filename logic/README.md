@@ -140,13 +140,15 @@ These are the nearest views the PDK provides. At this supply the cold ss view is
 
 ## Power
 
-`make power` reports the power of the routed design that `make flow` leaves in build/flow, with the switching activity of a calibration and of conversions. logic/flow/power.sh writes the netlist of the routed database with logic/flow/netlist.tcl and simulates it in Icarus with the functional cell models of sky130_fd_sc_hd and the testbench logic/tb/adc_logic_power_tb.sv. The flow's own 6_final.v leaves out the antenna diodes that routing may insert, and the pin of such a diode would then get no activity from the dump, so netlist.tcl leaves out only the cells without signal pins. logic/flow/power.tcl then loads the routed database and its SPEF at one corner, reads one value change dump onto every pin with `read_vcd -scope adc_logic_power_tb/dut` and runs report_power. meas/power_report.py prints the internal, switching, leakage and total power and the supply current of every corner and window, the current being the total power over the VPWR voltage of the Liberty view. `make review-r22` reruns the flow first and records the printout in doc/review/review-r22.txt.
+`make power` reports the power of the routed design that `make flow` leaves in build/flow, with the switching activity of a calibration and of conversions. logic/flow/power.sh writes the netlist of the routed database with logic/flow/netlist.tcl and simulates it in Icarus with the functional cell models of sky130_fd_sc_hd and the testbench logic/tb/adc_logic_power_tb.sv. The flow's own 6_final.v leaves out the antenna diodes that routing may insert, and the pin of such a diode would then get no activity from the dump, so netlist.tcl leaves out only the cells without signal pins. logic/flow/power.tcl then loads the routed database and its SPEF at one corner, reads one value change dump onto every pin with `read_vcd -scope adc_logic_power_tb/dut` and runs report_power. meas/power_report.py prints the internal, switching, leakage and total power, the split into sequential, combinational and clock power, and the supply current of every corner and window, the current being the total power over the VPWR voltage of the Liberty view. It then lists the conversion and calibration figures of each corner and the highest current of the three corners in each (logic_current_convert_ma, logic_current_cal_ma). `make review-r22` reruns the flow first and records the printout in doc/review/review-r22.txt.
 
 | Corner | Liberty view | VPWR |
 |---|---|---|
 | tt | sky130_fd_sc_hd__tt_025C_1v80 | 1.80 V |
 | slow | sky130_fd_sc_hd__ss_n40C_1v60 | 1.60 V |
 | fast | sky130_fd_sc_hd__ff_100C_1v95 | 1.95 V |
+
+Slow and fast are the views that the flow times the design with.
 
 The testbench drives q from the comparator model of the logic bench with nominal trim weights (an offset within 28 mV, a step of 0.85 to 1.25 mV a unit and 0.3 mV of noise on every channel). It releases rst_n, lets the fifteen searches run and then converts 512 samples of a coherent sine of 15 periods (2.93 MHz) at -0.5 dBFS of the 0.8 to 1.0 V window. The flops of the routed netlist switch 1 ns after their clock edge (UNIT_DELAY), so that the zero-delay clock tree cannot race the data. The bench is run once per window, and each run writes only its own window to the dump. Each window opens and closes 2 ns after a rising edge, where no cell output moves, and edges are counted from the release of rst_n.
 
@@ -156,19 +158,20 @@ The testbench drives q from the comparator model of the logic bench with nominal
 | convert | edge 29 | edge 541 | 512 |
 | whole | edge 0 | edge 541 | 541 |
 
-The bench checks every code as the logic bench does, that cal_done rises at edge 29 and that every code from 0 to 15 appears, and it counts unknown outputs. The run fails unless all of these counts are zero, every pin of the design is annotated from the dump (report_activity_annotation), the activity of every port equals that of the cell pins on its net, and OpenROAD gives no warning. The last includes the warning of read_vcd when the clock period of the dump differs from the SDC clock by more than 10 %.
+The bench checks every code as the logic bench does, that cal_done rises at edge 29 and that every code from 0 to 15 appears, and it counts unknown outputs. The run fails unless all of these counts are zero, every pin of the design is annotated from the dump (report_activity_annotation), the activity of every port equals that of the cell pins on its net, the power groups add up to the total, and OpenROAD gives no warning. The last includes the warning of read_vcd when the clock period of the dump differs from the SDC clock by more than 10 %.
 
 read_vcd of OpenROAD 26Q2 takes a vector value of one character as the value of every bit, which is right for x and z but not for 1. Icarus writes a vector of value 1 as b1, so power.sh rewrites it as b01. Without the rewrite the ports q and code read a wrong activity, and the port check fails.
 
-The figures of doc/review/review-r22.txt are given below. In conversion the clock of the sequencer and the searches is stopped, and only the clock tree of clk, the clock gate's own input and the 36 registers on clk switch with the clock. Without the clock gate the logic drew 1.91 mW (1.06 mA) at tt in conversion.
+The figures below come from `make review-r22` at tt, slow and fast, recorded in doc/review/review-r22.txt. They are the routed logic with its SPEF, given the activity of the conversion (convert window) and of the calibration (cal window) that the testbench simulates with the logic bench's comparator model, and each is taken at its corner's own VPWR.
 
-| Corner | Window | Internal (mW) | Switching (mW) | Total (mW) | Current (mA) |
+| Corner | VPWR (V) | Conversion (mW) | Conversion (mA) | Calibration (mW) | Calibration (mA) |
 |---|---|---|---|---|---|
-| tt | cal | 1.6104 | 0.6712 | 2.2817 | 1.2676 |
-| tt | convert | 0.4213 | 0.1213 | 0.5426 | 0.3014 |
-| slow | cal | 1.2357 | 0.5008 | 1.7366 | 1.0853 |
-| slow | convert | 0.3243 | 0.0900 | 0.4143 | 0.2589 |
-| fast | cal | 1.9855 | 0.8136 | 2.8217 | 1.4470 |
-| fast | convert | 0.5255 | 0.1471 | 0.6945 | 0.3562 |
+| tt | 1.80 | 0.543 | 0.301 | 2.282 | 1.268 |
+| slow | 1.60 | 0.414 | 0.259 | 1.737 | 1.085 |
+| fast | 1.95 | 0.695 | 0.356 | 2.822 | 1.447 |
+
+In conversion the clock of the sequencer and the searches is stopped, and only the clock tree of clk, the clock gate's own input and the 36 registers on clk switch with the clock. The clock group is then 0.322 mW of the 0.543 mW at tt. Before the clock gate was added, `make review-r22` at commit b5a65f0 gave 1.91 mW (1.06 mA) at tt in conversion. Calibration lasts 29 cycles after every reset.
+
+The combinational cells switch without delay in the simulation, so the dump holds no glitches and their power is not counted. The combinational group is 0.059 mW of the total at tt in conversion, so glitches that doubled it would add 11 %.
 
 Leakage is below 0.01 uW at tt and slow and 22 uW at fast.
