@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the converter was reviewed before design by readers who had only the specification and the plan, and again later by reading the plan against the specification. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. The runs are make targets (``make review-r1`` and so on) whose printed figures are kept in ``doc/review/``. Every figure here is from the schematic with estimated wire loads; nothing has been drawn or extracted yet.
+The plan of the converter was reviewed before design by readers who had only the specification and the plan, and again later by reading the plan against the specification. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. The runs are make targets (``make review-r1`` and so on) whose printed figures are kept in ``doc/review/``. A figure is from the schematic with estimated wire loads unless its row names the extracted slice or the model.
 
 Severity is *blocking* where a row of the specification fails without the fix, *margin* where a row passes with less margin than budgeted, and *minor* otherwise.
 
@@ -65,8 +65,8 @@ First review
    * - R10, R14
      - The -0.5 dBFS sine overdrives the sagged window, which leaves about 1 dB of SNDR margin.
      - margin
-     - Budget from 24.0 dB with full scale at the sources.
-     - Not run: the model is not built yet.
+     - Budget from 24.0 dB with full scale at the sources, the window stated at the pins in the datasheet.
+     - The model bench (``signoff sim signoff/adc.toml model`` at tt, slow and fast, parameters from the extracted slice and the ladder's schematic): 24.49, 24.70 and 23.94 dB, against the plan's ideal quantiser on the sagged ladder (24.4, 24.7 and 24.0 dB); the residuals after the model's own calibration cost under 0.1 dB. The sign-off figures are in the README.
    * - R11
      - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
      - margin
@@ -138,8 +138,8 @@ The build that met every transistor row on the schematic was read against the sp
    * - R17
      - slice_decide, slice_noise, slice_op and clk_to_q fed nbias from a behavioural current, which ignored the resistor corner.
      - serious
-     - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing, on the lowest and highest taps.
-     - ``review-r17`` and ``review-crossings``: on the schematic with the first nmos-input latch, decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The drawn first-cut latch took 4.23 ns, so the latch was redesigned with a pmos lvt input pair and redrawn (doc/notes/slice-latch-drawn-speed.md). decision_time and decision_time_crossing are now judged on the drawn slice, bias reference and clock buffer in signoff/adc.toml, with their figures in the README.
+     - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing in signoff/slice.toml, on the lowest and highest taps.
+     - ``review-r17`` and ``review-crossings``: on the schematic with the first nmos-input latch, decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The drawn first-cut latch took 4.23 ns, so the latch was redesigned with a pmos lvt input pair and redrawn (doc/notes/slice-latch-drawn-speed.md). decision_time is judged on the drawn slice, bias reference and clock buffer in signoff/adc.toml and signoff/slice.toml, and decision_time_crossing in signoff/slice.toml, with their figures in the README.
    * - R18
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
      - high
@@ -148,8 +148,8 @@ The build that met every transistor row on the schematic was read against the sp
    * - R19
      - A ladder segment with half its units fails sndr only near the ladder ends.
      - medium
-     - The planted fault halves the bottom segment.
-     - Not run: the model is not built yet.
+     - The planted fault halves the bottom segment (tests/faults/ladder_segment.patch), a [[fault]] against sndr in signoff/adc.toml.
+     - The model bench on a copy with the patch applied (``signoff sim signoff/adc.toml model``): 21.78 dB at slow and 21.12 dB at fast, against 24.70 and 23.94 dB without it, so sndr fails at both; the bottom segment reads twice the resistance of the others and tap 1 moves up by about 10 mV. CI runs the fault at every corner (README).
    * - R20
      - A flat extraction of the drawn slice brings back one model copy per drawn device.
      - serious
@@ -163,5 +163,5 @@ The build that met every transistor row on the schematic was read against the sp
    * - R22
      - The logic's power was taken at the flow's default activity.
      - margin
-     - Not done yet: report_power with the activity of a conversion.
-     - Not run.
+     - report_power on the routed logic with its parasitics and the activity of the power testbench (calibration, then 512 conversions), and a clock gate (sky130_fd_sc_hd__dlclkp_1) that stops the 181 search registers after cal_done.
+     - ``review-r22``: in conversion 0.30, 0.26 and 0.36 mA at tt, slow and fast (0.54, 0.41 and 0.69 mW), 1.06 mA at tt before the gate; with the analog 1.68 mA at tt the sum is 1.98 mA against 2.5 mA. During the 0.285 us of calibration the logic draws 1.27 mA at tt. The flow still meets setup and hold with the gate (README).

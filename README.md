@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 883a54a with an empty HOME (5319 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` ends in SIGNOFF PASS, and `signoff run signoff/adc.toml` in SIGNOFF OPEN with only sndr and model_agreement open, because the model is not built. Both open items and every other unfinished part are listed in signoff/pending.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 883a54a with an empty HOME (5319 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` ends in SIGNOFF PASS, and `signoff run signoff/adc.toml` in SIGNOFF OPEN with only sndr and model_agreement open, because that run came before the model. The model bench and the agreement bench have since been run by hand at tt, slow and fast (datasheet, "Model"), and have not yet been through CI.
 
 Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn yet, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason. The stretch rows gate nothing, and offset_span_stretch is missed. powerup_function and decision_time_crossing are the project's own rows.
 
@@ -69,7 +69,7 @@ The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ra
 | adc_ramp tt sample 3 | 0 | 0.1181 | 0.2850 | 1.6347 | 1577 |
 | adc_vdd_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1628 |
 
-The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power at its default switching activity (the same CI run), on top of the supply current above. The activity of a conversion has not been applied yet.
+In conversion the logic draws 0.54 mW (0.30 mA) at tt, 0.41 mW (0.26 mA) at slow and 0.69 mW (0.36 mA) at fast, from report_power on the routed logic with the switching activity of the logic bench's conversion (`make review-r22`, doc/review/review-r22.txt). With the 1.68 mA supply current at tt the converter draws 1.98 mA in conversion, against the specification's 2.5 mA. During the 0.285 us of calibration after reset the logic draws 1.27 mA at tt (datasheet, "Supply current").
 
 ## Blocks
 
@@ -83,7 +83,8 @@ The logic draws 3.46 mW at slow and 5.54 mW at fast by the flow's report_power a
 | latch | analog/latch.sp | StrongARM evaluated from the supply, pfet_01v8_lvt inputs 10/0.5 um, local clock inverter, NAND SR latch and output inverter |
 | slice | analog/slice.sp | nfet_03v3_nvt T-switch input with its midpoint pulled to VDD during calibration, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
-| logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register (logic/README.md) |
+| logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
+| model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
 | layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference and the clock buffer from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
 
 ## Pins and calibration
@@ -102,6 +103,9 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
+| `make review-r22` | The routed logic's power at tt, slow and fast with the switching activity of a calibration and a conversion |
+| `make model-params` | The model bench at tt, slow and fast, its parameter files in model/params and their table in the datasheet |
+| `make model-histogram model-spectrum model-residual` | Records too long for CI, on the model: a 65,536-sample code histogram, a 65,536-point spectrum, and the residual offset over 1,000 converters a corner (doc/review) |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` gives signoff one job per core, or one per 1.5 GB of memory where that is fewer, since a whole-converter run on the drawn slice needs at most 1.09 GB (doc/notes/adc-ramp-memory.md).
 
@@ -119,9 +123,11 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | adc_op | deck (review) | every tap and the vin pin current of the whole top in conversion and in calibration with vin at 0 V and at VDD |
 | vin_step | deck (review) | a full-window vin step, settled error at the next rising edge |
 | trim_settle | deck (review) | the largest trim exchange, settled error before the next decision |
-| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 % |
+| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 %, on a staircase of 2.5 mV steps (the row counts code faults) |
 | unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
+| model | command, meas/model_bench.py with the ladder, slice, bias and clock | the model's parameters from block simulations at the corner (ladder taps behind 50 ohm, the preamplifier's DC balance at every trim value, the thresholds the latch decides at three values, slice_noise's .noise, 32 seeded draws of the kit's mismatch), then the model in Icarus: end transitions of a ramp and sndr_db of a -0.5 dBFS sine of 123 cycles in 4096 samples |
+| agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load and ramped in 1.25 mV steps, the largest difference of the fifteen comparators' transitions |
 | logic | command, Icarus | failures, unknown_outputs |
 | flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
 

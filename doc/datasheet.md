@@ -1,6 +1,8 @@
-# emendflash 4-bit windowed flash ADC, datasheet
+# emendflash 4-bit windowed flash ADC
 
-The converter digitises the error voltage of a buck converter at 100 MS/s over a window of 0.8 to 1.0 V, so one LSB is 12.5 mV. Fifteen comparator slices compare vin with the taps of a res_high_po ladder between refp and refn. Each slice trims its own offset at reset release with a 7-bit ratio of its preamplifier's diode loads, so the trim scales with the input pair's Id/gm over temperature. The logic turns the fifteen decisions into code[3:0] through a bubble-correcting thermometer decoder.
+The converter digitises the error voltage of a buck converter at 100 MS/s over a window of 0.8 to 1.0 V, so one LSB is 12.5 mV. Fifteen comparator slices compare vin with the taps of a res_high_po ladder between refp and refn. Each slice trims its own offset at reset release with a 7-bit ratio of its preamplifier's diode loads, so the trim scales with the input pair's Id/gm over temperature. The logic turns the fifteen decisions into code[3:0] through a bubble-correcting thermometer decoder. A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the same logic RTL, with its parameters measured at each corner.
+
+Figures in this datasheet name the run that made them and what it simulated. "Extracted" means the drawn slice, bias reference and clock buffer from their layouts (capacitance only) with the ladder's schematic, since the ladder is not drawn. "Schematic" means the netlists of analog/. "Model" means model/adc_model.sv with the parameters of the model bench at that corner. Sign-off figures are from `.ci/run` on a clean clone, whose commit and results the README names.
 
 ## Pins
 
@@ -16,21 +18,13 @@ The converter digitises the error voltage of a buck converter at 100 MS/s over a
 | range_flag[14:0] | out | A slice's search ended at the pattern 0000000 or 1111111 |
 | vdd, vss | supply | 1.8 V +-10 % |
 
-## Calibration
+## Transfer function
 
-Calibration starts at the release of rst_n and needs no input. Each slice trims with two banks of diode-connected load units on its preamplifier outputs, one taking the trim pattern and the other its complement. The bits carry 32, 16, 8, 8, 4, 2 and 1 units (bit 6 first), so the pattern's value runs from 0 to 71 with mid-scale at 35.5. Bits 4 and 3 both carry 8 units. After each of the three largest decisions the bits still to come exceed its weight by 7 units, which recovers the random error of that decision's unit exchange.
+code[3:0] counts the comparators whose threshold lies below vin. Comparator k (k = 1 to 15) switches at tap k of the ladder plus its residual offset. The ladder has sixteen equal segments of eight res_high_po_5p73 units (62.5 ohm at tt, about 1 kohm in all), so the taps divide the voltage between the refp and refn pins evenly.
 
-cal rises at the third clock edge after release and switches every slice's positive input to its own tap. The reset pattern 1000000 already has bit 6 on trial. Each bit is held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 6 to 2, three for bit 1 and five for bit 0. A bit is cleared when the majority of its decisions is 1. cal falls at edge 25, and cal_done rises at edge 29 (0.29 us at 100 MHz). code[3:0] is held at 0 until then.
+The ladder draws 0.18 mA (tt) from the references. Behind the 50 ohm sources of the benches the pins sit at 0.8091 V and 0.9909 V at tt, and taps 1 and 15 at 0.8205 V and 0.9795 V (model bench, ladder operating point on the schematic). The first and last transitions of the calibrated converter are then 0.8206 V and 0.9806 V at tt (model, ramp in 1.25 mV steps). Against the ideal 0.8125 V and 0.9875 V the transfer has a gain error of -9.1 % at tt about its centre of 0.9 V, with the ladder's resistance at slow (1.11 kohm) giving -8.3 % and at fast (0.90 kohm) -10.0 %. The window at the pins is the one that matters for a chip whose references are driven from a low impedance: with refp and refn driven directly, transition k falls at refn + k (refp - refn) / 16 plus comparator k's residual offset.
 
-A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range.
-
-While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so the taps carry no current into the vin path and sit at their conversion voltages. vin may sit anywhere from 0 V to VDD meanwhile. With vin below the window the vin-side native devices conduct from VDD into the vin pin, and the pin then sources the current below (benches/adc_op.sp on the schematic, `make review-r16`, vin at 0 V through 50 ohm). With vin at VDD, and in conversion, the pin current is under 1 uA.
-
-| Corner | vin pin current in calibration, vin at 0 V |
-|---|---|
-| tt | 0.62 mA |
-| slow (ss, 1.62 V, -40 C) | 0.24 mA |
-| fast (ff, 1.98 V, 125 C) | 1.08 mA |
+Full scale for SNDR is the 0.8 to 1.0 V window at the sources, so a -0.5 dBFS sine overdrives the sagged window by about 0.4 LSB at each end, and that clipping is counted in the SNDR.
 
 ## Conversion timing
 
@@ -41,10 +35,149 @@ While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so
 | Latency | code[3:0] is valid two cycles after the sampling edge |
 | Clock | 100 MHz, 50 % duty cycle |
 
+## Calibration
+
+Calibration starts at the release of rst_n and needs no input. Each slice trims with two banks of diode-connected load units on its preamplifier outputs, one taking the trim pattern and the other its complement. The bits carry 32, 16, 8, 8, 4, 2 and 1 units (bit 6 first), so the pattern's value runs from 0 to 71 with mid-scale at 35.5. Bits 4 and 3 both carry 8 units. After each of the three largest decisions the bits still to come exceed its weight by 7 units, which recovers the random error of that decision's unit exchange.
+
+cal rises at the third clock edge after release and switches every slice's positive input to its own tap. The reset pattern 1000000 already has bit 6 on trial. Each bit is held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 6 to 2, three for bit 1 and five for bit 0. A bit is cleared when the majority of its decisions is 1. cal falls at edge 25, and cal_done rises at edge 29 (0.285 us at 100 MHz in adc_ramp at every corner). code[3:0] is held at 0 until then. After cal_done a clock gate stops the 181 registers of the search until the next reset or trim_load.
+
+A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim spans -38.7 to +47.0 mV at tt, -33.3 to +41.6 mV at slow and -46.1 to +55.1 mV at fast (model bench on the extracted slice, thresholds the latch decides), against a raw offset of 2.9 to 3.0 mV sigma from the kit's mismatch of the preamplifier (the same runs, 32 draws).
+
+While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so the taps carry no current into the vin path and sit at their conversion voltages. vin may sit anywhere from 0 V to VDD meanwhile. With vin below the window the vin-side native devices conduct from VDD into the vin pin, and the pin then sources the current below (benches/adc_op.sp on the schematic, `make review-r16`, vin at 0 V through 50 ohm). With vin at VDD, and in conversion, the pin current is under 1 uA.
+
+| Corner | vin pin current in calibration, vin at 0 V |
+|---|---|
+| tt | 0.62 mA |
+| slow (ss, 1.62 V, -40 C) | 0.24 mA |
+| fast (ff, 1.98 V, 125 C) | 1.08 mA |
+
+trim_load with rst_n low loads trim_in at reset release in place of the search, for example codes read back at one temperature. The agreement bench uses it to load the same codes into the transistors and the model.
+
 ## Power-up
 
-rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.11 us on the drawn reference (bias_start at tt, slow and fast in sign-off and at the four crossings in doc/review/review-crossings.txt, with fast and slow VDD ramps), so the rule keeps a margin of nine. The power-up run (adc_vdd_ramp at tt, VDD ramped in 1 us and rst_n released 1 us after VDD reaches 90 %) calibrates and converts the ramp with no code fault. Its figures are in the README's results table.
+rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, and until refp and refn have settled. The bias reference then has its final current before the search begins. The start-up bench of the reference reads at most 0.11 us on the drawn reference (bias_start at tt, slow and fast in sign-off and at the four crossings in doc/review/review-crossings.txt, with fast and slow VDD ramps), so the rule keeps a margin of nine. The power-up run (adc_vdd_ramp at tt, VDD ramped in 1 us and rst_n released 1 us after VDD reaches 90 %) calibrates and converts the ramp with no code fault.
+
+## Supply current
+
+The macro's VDD feeds the analog blocks and the logic. The analog current is the supply_ma row, the average over an adc_ramp run (calibration and the ramp) on the extracted slice. The logic's current is report_power on the routed logic with its parasitics and the switching activity of the power testbench (calibration, then 512 conversions of a 2.93 MHz sine), at each corner's own supply (`make review-r22`, doc/review/review-r22.txt). Glitches are not counted, since the gates have no delay in that simulation; the combinational part is 11 % of the total at tt.
+
+| | tt | slow | fast |
+|---|---|---|---|
+| Analog, adc_ramp (sign-off, extracted) | 1.68 mA | 1.60 mA | 1.78 mA |
+| Logic in conversion | 0.30 mA | 0.26 mA | 0.36 mA |
+| Sum in conversion | 1.98 mA | 1.86 mA | 2.14 mA |
+| Logic during the 0.285 us of calibration | 1.27 mA | 1.09 mA | 1.45 mA |
+
+The specification's limit of 2.5 mA at 100 MS/s at tt holds with 0.52 mA to spare. During calibration the logic runs all fifteen searches and the sum reaches about 2.95 mA at tt for 0.285 us after each reset. Before the clock gate the routed logic drew 1.06 mA at tt in conversion (`make review-r22` at an earlier commit), which would have put the sum at 2.74 mA.
 
 ## Electrical characteristics
 
-The figures of the last sign-off run, with the run that made them, are in the results table of the README. The slice, the bias reference and the clock buffer are simulated from their extracted layouts (capacitance only) and the reference ladder from its schematic, since it is not drawn yet. The vin pin currents above are from the schematic (review-r16).
+Sign-off figures are the worst over the row's corners (tt, slow and fast) from the CI run named in the README, mismatch rows over 16 slice samples or 3 converter samples a corner.
+
+| Parameter | Condition | Value | Limit | Run | Simulated |
+|---|---|---|---|---|---|
+| Resolution | | 4 bits | | | |
+| Conversion rate | | 100 MS/s | | | |
+| Window | at the 50 ohm sources | 0.8 to 1.0 V | | | |
+| Residual offset after calibration | 16 samples a corner | 0.975 mV | 2.5 mV | slice_cal | extracted |
+| Offset change with 27 C codes at -40 C and 125 C | 16 samples | 2.8 mV | 5 mV (2 mV stretch, missed) | slice_hold | extracted |
+| Offset span over -40 C to 125 C | 16 samples | 5.15 mV | 2 mV stretch, missed | slice_hold | extracted |
+| DNL | 1.25 mV ramp, 3 samples a corner | 0.132 LSB | 0.5 LSB | adc_ramp | extracted |
+| Calibration time | 100 MHz | 0.285 us | 1 us (0.5 us stretch) | adc_ramp | extracted |
+| Decision time | 1 mV overdrive, ss, 1.62 V, -40 C and 125 C | 2.17 ns | 3 ns | slice_decide | extracted |
+| Supply current, analog | 100 MS/s, tt | 1.68 mA | 2.5 mA with the logic | adc_ramp | extracted |
+| Bias start-up | 0.1 us and 20 us VDD ramps | 0.099 us | 5 us | bias_start | extracted |
+| Input-referred noise | estimate from .noise | 187 to 267 uV rms (219 uV at tt) | | slice_noise | extracted |
+| SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.70 dB (slow) | 23 dB | model | model |
+| Model against transistors | same trim codes | see "Model" | 0.25 LSB | agreement | model and extracted |
+
+The hand runs of the model bench (`signoff sim signoff/adc.toml model --corner X` at this commit) give SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
+
+### DNL and its resolution
+
+DNL is taken from the transitions of a ramp in 1.25 mV steps, one a clock, with each transition at the midpoint of the step at which the code changes. A step is 0.1 LSB, so each transition is known to within 0.05 LSB and each code width, and its DNL, to within 0.1 LSB. The DNL row's 0.5 LSB limit is read with that resolution. The LSB is taken between the measured end transitions, so the gain error of the 50 ohm sources does not enter the DNL. The model's 65,536-sample histogram (below) resolves DNL without the ramp's step.
+
+### Input-referred noise
+
+The noise is an estimate from .noise on the slice with its latch in reset and the code held (slice_noise): the output noise of the preamplifier integrated to 10 GHz and referred to the input by the low-frequency gain. It leaves out the latch's own noise during regeneration and any noise folded by the sampling, so it is a lower estimate of the decision noise. The calibration's majority votes on bits 1 and 0 and the half-step unit hold the residual near the noise, and the model takes the same figure as its noise term.
+
+## Trim temperature law
+
+TRIM_SPLIT_SECTION
+
+## Model
+
+model/adc_model.sv is the converter as fifteen comparators around the converter's own logic RTL (logic/*.sv), so the model calibrates at start-up exactly as the transistors do. Its ports are the macro's pins without the supplies, with vin, refp and refn as real numbers in volts. Each comparator decides on the rising edge whether its input lies above
+
+    threshold = tap + balance(value, mode) + offset + noise
+
+where the tap follows from refp and refn through the ladder's segment resistances and the reference sources' resistance, balance is the input difference at which the slice switches at its trim value in calibration or in conversion, offset is a seeded draw of the raw offset, and noise a seeded draw at every decision. Its parameters are read from a file (PARAMS), one per corner in model/params, written by the model bench. model/README.md gives the file format and the model's testbenches.
+
+The model bench takes every parameter from block simulations at the corner, in the same run: the segment resistances from the ladder's operating point behind the 50 ohm sources, the balance at every value from DC sweeps of the extracted slice's preamplifier, placed on the line through the thresholds that the slice's latch decides at values 4, 35 and 67 (slice_search's staircases), the noise from slice_noise's .noise, and the raw offset's spread from the preamplifier's balance at mid-scale over 32 seeded draws of the kit's mismatch. The latch moves every threshold by about +4.8 mV and takes about 5 % off the trim against the DC balance, which the line carries into the model (doc/notes/model-latch-offset.md). The raw offset's spread leaves out the latch's own mismatch.
+
+The parameters at each corner, from model/params (the model bench's runs that `make model-params` names in each file's header):
+
+<!-- model parameters, generated by scripts/model_param_table.py from model/params; do not edit -->
+
+| Parameter | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| Ladder, sum of the 16 segments | ohm | 999.7 | 1105.8 | 902.6 |
+| Ladder, bottom and top segments | ohm | 62.48 / 62.48 | 69.11 / 69.11 | 56.41 / 56.41 |
+| Tap 1 and tap 15, 0.8 and 1.0 V behind 50 ohm | V | 0.8205 / 0.9795 | 0.8198 / 0.9802 | 0.8212 / 0.9788 |
+| Balance at code value 0 and 71, conversion | mV | +47.02 / -38.72 | +41.56 / -33.32 | +55.15 / -46.06 |
+| Balance at code value 35, calibration and conversion | mV | +5.386 / +4.806 | +5.187 / +4.682 | +6.082 / +5.357 |
+| Smallest and largest step of the balance | mV | 1.153 / 1.319 | 1.004 / 1.147 | 1.354 / 1.556 |
+| Input-referred noise (noise_rms) | uV rms | 218.5 | 186.6 | 258.0 |
+| Raw offset spread (offset_sigma) | mV | 2.925 | 2.970 | 2.879 |
+
+<!-- end of the generated table -->
+
+### Agreement with the transistors
+
+The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that every threshold moves towards the middle of the window by up to 40 mV. Both are ramped in 1.25 mV steps over the span that holds the fifteen thresholds, and each comparator's transition is read from its own decision, q1 to q15 in the transistors and the model's comparators, as the midpoint of the step at which it switches. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise; the model takes its parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen transitions.
+
+| Corner | transition_error_lsb | Worst comparator | Run |
+|---|---|---|---|
+| tt | 0.10 | 8 | `signoff sim signoff/adc.toml agreement --corner tt` |
+| slow | 0.10 | 4 | the same at slow |
+| fast | 0.10 | 11 | the same at fast |
+
+At tt and fast fourteen comparators switch at the same step in both and one a step apart; at slow eleven do, three switch one step later in the transistors and one one step earlier. The model therefore agrees to within the ramp's resolution of 0.1 LSB. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md). The sign-off figures are in the README.
+
+### Long records
+
+Records too long for CI run on the model with these parameter files (`make model-histogram model-spectrum model-residual`, records in doc/review).
+
+| Record | tt | slow | fast |
+|---|---|---|---|
+| Worst DNL, 65,536-sample histogram | -0.094 LSB | +0.079 LSB | +0.099 LSB |
+| Worst INL, the same | -0.063 LSB | -0.057 LSB | +0.083 LSB |
+| SNDR, 65,536-point spectrum | 24.48 dB | 24.71 dB | 23.90 dB |
+| Largest spur (third harmonic) | -30.2 dBc | -31.4 dBc | -28.8 dBc |
+| Residual offset, sigma over 15,000 slices | 0.42 mV | 0.37 mV | 0.50 mV |
+| Residual offset, 99.9th percentile | 1.57 mV | 1.29 mV | 1.72 mV |
+| Residual offset, worst | 2.508 mV | 1.808 mV | 2.509 mV |
+
+The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. The sign-off row, 16 transistor samples a corner, is met with 0.975 mV; the tail is listed in signoff/pending. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
+
+## Plots
+
+Transfer and DNL of the converter at tt (adc_ramp on the extracted slice, CI run named in the README):
+
+![transfer and DNL](plots/adc_ramp_tt.png)
+
+Spectrum of the model at tt, 65,536 points (`make model-spectrum model-plots`):
+
+![model spectrum](plots/model_spectrum.png)
+
+Residual offset after calibration over 1,000 model converters a corner with the measured unit spread (`make model-residual model-plots`):
+
+![residual offset](plots/model_residual.png)
+
+Offset change of each planted share over temperature with the 27 C code held (`make review-trim-split`, schematic, tt):
+
+![drift shares](plots/trim_drift.png)
+
+Layout of the slice (layout/slice.tcl, `make layout`):
+
+![slice layout](plots/slice_layout.png)

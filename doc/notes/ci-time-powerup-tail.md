@@ -1,0 +1,13 @@
+# The power-up run at the end of CI
+
+## Failure
+
+In the CI run of 883a54a the power-up run (adc_vdd_ramp, 3.8 us of the whole converter, 1628 s of CPU) started at 05:26 after every other spec run, because its row is the project's own and comes after the locked rows, and ran alone for its last 27 minutes on 8 cores. The whole CI took 5319 s, and the model and agreement runs added in front of it would have put it near the two hours.
+
+## Cause
+
+The run held the adc_ramp staircase of 1.25 mV steps, 163 cycles, although its row reads only the code faults.
+
+## Fix
+
+The power-up staircase steps by 2.5 mV, 82 cycles, and the transient ends at 2.98 us. At tt by hand (`signoff sim signoff/adc.toml adc_vdd_ramp --corner tt`) it took 1169 s of CPU with 0 code faults and calibration done at 0.285 us. The duplicate decision_time_crossing row left signoff/adc.toml, since signoff/slice.toml judges it on the same drawn slice, which saves four slice_decide runs.
