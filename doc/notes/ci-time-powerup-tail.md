@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the CI run of 883a54a the power-up run (adc_vdd_ramp, 3.8 us of the whole converter, 1628 s of CPU) started at 05:26 after every other spec run, because its row is the project's own and comes after the locked rows, and ran alone for its last 27 minutes on 8 cores. The whole CI took 5319 s, and the model and agreement runs added in front of it would have put it near the two hours.
+In the CI run of 883a54a the power-up run (adc_vdd_ramp, 3.8 us of the whole converter, 1628 s of CPU) started at 05:26, after the other spec runs had started, because its row is the project's own and comes after the locked rows. With the last adc_ramp sample, started at 05:24, it held the last half hour of the run with most of the 8 cores idle. The whole CI took 5319 s, and the model and agreement runs added in front of it would have put it near the two hours.
 
 ## Cause
 
