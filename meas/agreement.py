@@ -175,20 +175,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        environment = {name: os.environ[name] for name in
-                       ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
-    except KeyError as error:
-        print(f"agreement: {error.args[0]} is not set", file=sys.stderr)
+        blocks = model_bench.Blocks.from_environment()
+    except BenchError as error:
+        print(f"agreement: {error}", file=sys.stderr)
         return 2
-    root, folder = os.getcwd(), environment["SIGNOFF_DIR"]
-    vdd = float(environment["SIGNOFF_VDD"])
+    root, folder, vdd = blocks.root, blocks.folder, blocks.vdd
     try:
-        blocks = model_bench.Blocks(root, folder, environment["SIGNOFF_HEADER"],
-                                    environment["SIGNOFF_NETLIST"], vdd, environment["SIGNOFF_CORNER"])
         params = model_bench.measure_blocks(blocks, with_noise=False, with_offsets=False)
-        path = os.path.join(folder, "model_params.txt")
-        with open(path, "w") as handle:
-            handle.write(model_bench.format_params(params))
+        path = model_bench.write_params(folder, params)
 
         values = spread_values(params["balance_conv"])
         patterns = [model_bench.pattern_of(value) for value in values]

@@ -179,6 +179,16 @@ def figures(text, names):
 class Blocks:
     """Block simulations of one corner through signoff's header and cell netlist."""
 
+    @classmethod
+    def from_environment(cls):
+        """The run that signoff describes in its SIGNOFF_ variables, from the project's root."""
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        return cls(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+
     def __init__(self, root, folder, header, netlist, vdd, corner):
         self.root = root
         self.folder = folder
@@ -340,6 +350,13 @@ def measure_blocks(blocks, with_noise=True, with_offsets=True):
     return params
 
 
+def write_params(folder, params):
+    path = os.path.join(folder, "model_params.txt")
+    with open(path, "w") as handle:
+        handle.write(format_params(params))
+    return path
+
+
 def print_params(params):
     conv = params["balance_conv"]
     steps = [abs(later - earlier) for earlier, later in zip(conv, conv[1:])]
@@ -364,20 +381,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        environment = {name: os.environ[name] for name in
-                       ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
-    except KeyError as error:
-        print(f"model_bench: {error.args[0]} is not set", file=sys.stderr)
+        blocks = Blocks.from_environment()
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
         return 2
-    root, folder = os.getcwd(), environment["SIGNOFF_DIR"]
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    root, folder = blocks.root, blocks.folder
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
-        blocks = Blocks(root, folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                        float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_CORNER"])
         params = measure_blocks(blocks)
-        path = os.path.join(folder, "model_params.txt")
-        with open(path, "w") as handle:
-            handle.write(format_params(params))
+        path = write_params(folder, params)
         print_params(params)
 
         record = os.path.join(folder, "sine.txt")

@@ -145,3 +145,11 @@ def test_line_fit_needs_spread():
         model_bench.line_fit([0.01, 0.01], [0.0, 1.0])
     with pytest.raises(BenchError):
         model_bench.line_fit([0.01], [0.0])
+
+
+def test_environment_missing_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError):
+        model_bench.Blocks.from_environment()
+    assert model_bench.main([]) == 2

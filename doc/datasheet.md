@@ -22,7 +22,7 @@ Figures in this datasheet name the run that made them and what it simulated. "Ex
 
 code[3:0] counts the comparators whose threshold lies below vin. Comparator k (k = 1 to 15) switches at tap k of the ladder plus its residual offset. The ladder has sixteen equal segments of eight res_high_po_5p73 units (62.5 ohm at tt, about 1 kohm in all), so the taps divide the voltage between the refp and refn pins evenly.
 
-The ladder draws 0.18 mA (tt) from the references. Behind the 50 ohm sources of the benches the pins sit at 0.8091 V and 0.9909 V at tt, and taps 1 and 15 at 0.8205 V and 0.9795 V (model bench, ladder operating point on the schematic). The first and last transitions of the calibrated converter are then 0.8206 V and 0.9806 V at tt (model, ramp in 1.25 mV steps). Against the ideal 0.8125 V and 0.9875 V the transfer has a gain error of -9.1 % at tt about its centre of 0.9 V, with the ladder's resistance at slow (1.11 kohm) giving -8.3 % and at fast (0.90 kohm) -10.0 %. The window at the pins is the one that matters for a chip whose references are driven from a low impedance: with refp and refn driven directly, transition k falls at refn + k (refp - refn) / 16 plus comparator k's residual offset.
+The ladder draws 0.18 mA at tt from the references. Behind the 50 ohm sources of the benches the pins sit at 0.8091 V and 0.9909 V at tt, and taps 1 and 15 at 0.8205 V and 0.9795 V (model bench, ladder operating point on the schematic), so the taps span 159.1 mV against the ideal 175 mV, a gain error of -9.1 % about the centre of 0.9 V. The ladder's resistance moves it to -8.3 % at slow (1.11 kohm) and -10.0 % at fast (0.90 kohm). The first and last transitions of the calibrated model at tt are 0.8206 V and 0.9806 V (ramp in 1.25 mV steps), each tap plus its residual offset. A chip that drives refp and refn from a low impedance sees transition k at refn + k (refp - refn) / 16 plus comparator k's residual offset, with no gain error from the sources.
 
 Full scale for SNDR is the 0.8 to 1.0 V window at the sources, so a -0.5 dBFS sine overdrives the sagged window by about 0.4 LSB at each end, and that clipping is counted in the SNDR.
 
@@ -41,7 +41,7 @@ Calibration starts at the release of rst_n and needs no input. Each slice trims 
 
 cal rises at the third clock edge after release and switches every slice's positive input to its own tap. The reset pattern 1000000 already has bit 6 on trial. Each bit is held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 6 to 2, three for bit 1 and five for bit 0. A bit is cleared when the majority of its decisions is 1. cal falls at edge 25, and cal_done rises at edge 29 (0.285 us at 100 MHz in adc_ramp at every corner). code[3:0] is held at 0 until then. After cal_done a clock gate stops the 181 registers of the search until the next reset or trim_load.
 
-A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim spans -38.7 to +47.0 mV at tt, -33.3 to +41.6 mV at slow and -46.1 to +55.1 mV at fast (model bench on the extracted slice, thresholds the latch decides), against a raw offset of 2.9 to 3.0 mV sigma from the kit's mismatch of the preamplifier (the same runs, 32 draws).
+A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim moves a slice's threshold from +47.0 mV at value 0 to -38.7 mV at value 71 at tt, +41.6 to -33.3 mV at slow and +55.1 to -46.1 mV at fast (model bench on the extracted slice, thresholds the latch decides, which carry the latch's systematic offset of about +4.8 mV). The raw offset from the kit's mismatch of the preamplifier is 2.9 to 3.0 mV sigma (the same runs, 32 draws).
 
 While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so the taps carry no current into the vin path and sit at their conversion voltages. vin may sit anywhere from 0 V to VDD meanwhile. With vin below the window the vin-side native devices conduct from VDD into the vin pin, and the pin then sources the current below (benches/adc_op.sp on the schematic, `make review-r16`, vin at 0 V through 50 ohm). With vin at VDD, and in conversion, the pin current is under 1 uA.
 
@@ -80,7 +80,7 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | Conversion rate | | 100 MS/s | | | |
 | Window | at the 50 ohm sources | 0.8 to 1.0 V | | | |
 | Residual offset after calibration | 16 samples a corner | 0.975 mV | 2.5 mV | slice_cal | extracted |
-| Offset change with 27 C codes at -40 C and 125 C | 16 samples | 2.8 mV | 5 mV (2 mV stretch, missed) | slice_hold | extracted |
+| Offset change with 27 C codes at -40 C and 125 C | 16 samples | 2.8 mV | 5 mV | slice_hold | extracted |
 | Offset span over -40 C to 125 C | 16 samples | 5.15 mV | 2 mV stretch, missed | slice_hold | extracted |
 | DNL | 1.25 mV ramp, 3 samples a corner | 0.132 LSB | 0.5 LSB | adc_ramp | extracted |
 | Calibration time | 100 MHz | 0.285 us | 1 us (0.5 us stretch) | adc_ramp | extracted |
@@ -91,7 +91,7 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.70 dB (slow) | 23 dB | model | model |
 | Model against transistors | same trim codes | see "Model" | 0.25 LSB | agreement | model and extracted |
 
-The hand runs of the model bench (`signoff sim signoff/adc.toml model --corner X` at this commit) give SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
+The hand runs of the model bench before CI (`signoff sim signoff/adc.toml model --corner X`) gave SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
 
 ### DNL and its resolution
 
@@ -134,7 +134,7 @@ The parameters at each corner, from model/params (the model bench's runs that `m
 
 ### Agreement with the transistors
 
-The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that every threshold moves towards the middle of the window by up to 40 mV. Both are ramped in 1.25 mV steps over the span that holds the fifteen thresholds, and each comparator's transition is read from its own decision, q1 to q15 in the transistors and the model's comparators, as the midpoint of the step at which it switches. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise; the model takes its parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen transitions.
+The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. Both are ramped in 1.25 mV steps over the span that holds the fifteen thresholds, and each comparator's transition is read from its own decision, q1 to q15 in the transistors and the model's comparators, as the midpoint of the step at which it switches. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise; the model takes its parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen transitions.
 
 | Corner | transition_error_lsb | Worst comparator | Run |
 |---|---|---|---|
