@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
