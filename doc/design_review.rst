@@ -80,8 +80,8 @@ First review
    * - R15
      - The drift the trim does not carry is about 11 %, not 8 %.
      - minor
-     - The split is to be reported from benches with planted threshold and width shifts.
-     - Not run yet.
+     - The split is reported in the datasheet ("Trim temperature law") from slice_hold runs with one planted shift at a time on nominal devices; the stretch row stays printed as missed.
+     - ``review-trim-split`` (schematic, tt): with the 27 C code held, a pair threshold share keeps 87 % of itself cancelled at -40 C and 120 % at 125 C, so 13 % and 20 % of it turn into drift, because the pair's Id/gm moves -11 % and +17 % in moderate inversion under the Vgs/R current. Load and latch threshold shares, referred through the preamplifier's gain of 1.21 to 1.36, leave 17 % and 22 to 25 %; a 5 % pair width share is carried whole. With the kit's sigmas the uncarried parts add to a drift sigma of 0.96 and 1.21 mV and a span sigma of 2.18 mV (latch share 1.9 mV), a median largest-of-16 of 2.46 mV drift and 4.41 mV span, against 2.45 and 4.25 mV over 16 schematic samples and 2.8 and 5.15 mV in sign-off on the extracted slice. offset_drift (5 mV) holds; the 2 mV stretch cannot be met by this trim.
 
 Second review
 -------------

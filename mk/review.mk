@@ -6,10 +6,10 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128
+	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128
+	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -123,3 +123,25 @@ review-crossings: | $(REVIEW_OUT)
 review-cal128: logic | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	$(SIGNOFF) sim $(CONFIG) slice_cal --corner tt --samples 128 --seed 1001 -j $(CORES) $(RECORD)
+
+# one planted shift a copy on nominal devices, trimmed at 27 C and held at -40 C and 125 C, and an unplanted
+# copy, which also gives the pair's and the loads' Id/gm; then the kit's mismatch on the same schematic, and
+# the script splits what the trim carries
+# each copy builds its logic image from mk/logic.mk alone, because the copy holds tracked files only and
+# the work tree's Makefile may include one that is not tracked yet
+TRIM_SPLIT_CASES := base pair_vth load_vth latch_vth pair_width
+TRIM_SPLIT_BUILD := build/trim-split2
+
+review-trim-split: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for case in $(TRIM_SPLIT_CASES); do \
+	  copy=$(TRIM_SPLIT_BUILD)-$$case; \
+	  rm -rf $$copy && mkdir -p $$copy && git ls-files | tar -cf - -T - | tar -xf - -C $$copy || exit 1; \
+	  ( cd $$copy && patch -p1 -s < $(CURDIR)/tests/review/trim_split_bench.patch \
+	    && if [ $$case != base ]; then patch -p1 -s < $(CURDIR)/tests/review/trim_split_$$case.patch; fi \
+	    && $(MAKE) -s -f mk/logic.mk logic && echo "case $$case" \
+	    && $(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 0 --schematic ) || exit 1; \
+	done $(RECORD)
+	( cd $(TRIM_SPLIT_BUILD)-base && $(REVIEW_SIM) slice_op --corner tt --at temp=-40,27,125 ) $(RECORD)
+	$(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 16 --schematic -j $(CORES) --out $(TRIM_SPLIT_BUILD)-samples $(RECORD)
+	$(PYTHON) scripts/trim_split.py $(REVIEW_OUT)/$@.txt $(RECORD)

@@ -103,7 +103,41 @@ The noise is an estimate from .noise on the slice with its latch in reset and th
 
 ## Trim temperature law
 
-TRIM_SPLIT_SECTION
+The trim is a ratio of diode load units. Load units of one type at equal source-gate voltage carry nearly equal current, so a code fixes the ratio of the two sides' currents, and that ratio does not move with temperature. The input difference that the pair needs to set it scales with the pair's Id/gm. A share of the raw offset that follows the same law is carried by the 27 C code to every temperature. A share with another law is converted into drift, and what remains is the difference of the two laws.
+
+Each share below was planted alone in a copy of the schematic on nominal devices, at tt. slice_hold calibrated the copy at 27 C and found its threshold at 27 C, -40 C and 125 C with that code held. It then found the threshold again with the reset code 1000000 held, which gives the share's own size at each temperature. Every figure is less the unplanted copy's, whose threshold moves by +0.05 mV at both ends with its own 27 C code. The fraction carried is 1 minus the change over the size at that temperature, that is, the part of the share that the 27 C code still cancels there. A fraction above 1 means that the trim overshoots.
+
+| Share | Planted shift | Size at 27 C | Change at -40 C | Change at 125 C | Fraction carried, -40 C / 125 C | Id/gm ratio to 27 C, -40 C / 125 C |
+|---|---|---|---|---|---|---|
+| Input pair threshold (xm1) | +15 mV | 15.00 mV | +1.90 mV | -3.00 mV | 0.873 / 1.200 | 0.886 / 1.169 (pair) |
+| Load threshold (every diode load on outp) | +15 mV | 10.20 mV | +1.80 mV | -2.40 mV | 0.834 / 1.246 | 0.826 / 1.248 (load) |
+| Latch input threshold (xin1) | +15 mV | -10.80 mV | -1.90 mV | +2.30 mV | 0.834 / 1.222 | 0.826 / 1.248 (load) |
+| Input pair width (xm1) | +5 % (24 to 25.2 um) | -2.70 mV | -0.05 mV | -0.05 mV | 0.979 / 0.984 | 1 |
+
+The operating point of the unplanted slice on the lowest tap, with the reset code:
+
+| Temperature | Pair drain current | Pair Id/gm | Load Id/gm | Preamplifier gain |
+|---|---|---|---|---|
+| -40 C | 40.9 uA | 47.6 mV | 58.7 mV | 1.21 |
+| 27 C | 37.2 uA | 53.7 mV | 71.0 mV | 1.29 |
+| 125 C | 31.0 uA | 62.8 mV | 88.6 mV | 1.36 |
+
+A width shift of the pair needs an input of about (Id/gm) ln(1.05), which is the trim's own law, and it is carried to within the search's 0.05 mV step. A threshold shift of the pair is the same voltage at every temperature, so the 27 C code leaves it scaled by the pair's Id/gm ratio (0.873 and 1.200 measured against 0.886 and 1.169 from the operating point). The pair runs in moderate inversion, where its Id/gm rises about as T^0.5 even though the Vgs/R bias lowers its current (as T^-0.38 from 27 C to -40 C and T^-0.65 from 27 C to 125 C). A current that fell as steeply as the mobility would hold the strong-inversion part of Id/gm, but not its weak-inversion floor nUT, which rises in proportion to T. A pair threshold share therefore leaves 13 % of itself at -40 C and 20 % with the other sign at 125 C, against the 8 % and 11 % that the design review expected in R15.
+
+Threshold shifts of the loads and of the latch reach the input through the preamplifier's gain, gm_pair/gm_load, so their size goes as (Id/gm)_pair/(Id/gm)_load. The latch share, for example, moves from -11.45 mV to -10.80 mV to -10.35 mV as the gain rises from 1.21 to 1.36. The trim follows (Id/gm)_pair, so the part of these shares that it carries is the loads' own Id/gm ratio. The loads are 0.6/0.21 um units at about 0.4 uA each, close to weak inversion, where Id/gm is near nUT and almost proportional to T. Both shares leave about 17 % at -40 C and 22 to 25 % at 125 C.
+
+Under the kit's mismatch the latch share is the largest. The kit gives xin1 and xin2 a threshold sigma of 4.87 mV each (6.89 mV for their difference, 4.96 mV at the input), against 2.23 mV for the difference of the input pair and 1.68 mV at the input for the difference of the two sides' loads (89 units a side in conversion). The kit has no width mismatch, so the one share that the trim carries gets no draw. With the three threshold shares drawn independently, their uncarried parts add up to a drift sigma of 0.96 mV at -40 C and 1.21 mV at 125 C, and 2.18 mV for the span between the two ends. The median of the largest of 16 samples is then 2.46 mV of drift and 4.41 mV of span. Sixteen mismatch samples of the same schematic gave 2.45 mV and 4.25 mV, and the last sign-off run, on the extracted slice, gave 2.8 mV for offset_drift (limit 5 mV) and 5.15 mV for offset_span_stretch (stretch limit 2 mV). The planted shares therefore account for the drift that these rows measure. This trim cannot meet the stretch row, because the latch share alone leaves a span sigma of 1.9 mV. A higher preamplifier gain would shrink the latch and load shares. The trim would carry them only if the loads' Id/gm held still over temperature, which loads near weak inversion cannot do.
+
+All figures above come from the schematic at tt through `make review-trim-split` (record in doc/review/review-trim-split.txt):
+
+| Figures | Run |
+|---|---|
+| Size, change and fraction carried | `signoff sim signoff/adc.toml slice_hold --corner tt --samples 0 --schematic` in a copy with tests/review/trim_split_bench.patch and one share's patch, and in the unplanted copy with the bench patch alone |
+| Operating point | `signoff sim review/review.toml slice_op --corner tt --at temp=-40,27,125` in the unplanted copy |
+| Mismatch samples | `signoff sim signoff/adc.toml slice_hold --corner tt --samples 16 --schematic` |
+| Split and sum of the uncarried parts | scripts/trim_split.py on the record |
+
+doc/plots/trim_drift.png plots each share's change and fraction carried (scripts/plot_trim_split.py on the same record). The sign-off figures of 2.8 mV and 5.15 mV come from the extracted slice in the sign-off run given in the README. Other corners, the extracted slice with planted shares, other sizes and signs of the shifts, and the shares that were not planted (the latch's regeneration devices, the trim switches and the tail) were not run.
 
 ## Model
 
