@@ -42,21 +42,22 @@ def main(argv):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 3.3), dpi=80)
     colours = dict(zip(LABELS, ("tab:blue", "tab:orange", "tab:red", "tab:green")))
+    markers = dict(zip(LABELS, ("o", "s", "^", "D")))
     for name, row in rows.items():
         changes = [row["change"]["m40"], 0.0, row["change"]["125"]]
-        left.plot(TEMPS, changes, marker="o", color=colours[name], label=LABELS[name])
+        left.plot(TEMPS, changes, marker=markers[name], color=colours[name], label=LABELS[name])
     baseline = [base["offset_m40_mv"] - base["offset_27_mv"], 0.0, base["offset_125_mv"] - base["offset_27_mv"]]
     left.plot(TEMPS, baseline, marker=".", color="grey", linestyle=":", label="unplanted")
     left.axhline(0, color="black", linewidth=0.6)
     left.set_xlabel("temperature (C)")
     left.set_ylabel("offset change, 27 C code held (mV)")
     left.set_xticks(TEMPS)
-    left.legend(fontsize=7)
+    left.legend(fontsize=7, loc="lower center")
     left.grid(alpha=0.3)
 
     for name, row in rows.items():
         carried = [row["carried"]["m40"], 1.0, row["carried"]["125"]]
-        right.plot(TEMPS, carried, marker="o", linestyle="none", color=colours[name])
+        right.plot(TEMPS, carried, marker=markers[name], linestyle="none", color=colours[name], fillstyle="none")
     for name, label, style in (("pair_vth", "pair Id/gm / 27 C", "--"), ("load_vth", "load Id/gm / 27 C", "-.")):
         law = rows[name]["law"]
         right.plot(TEMPS, [law["m40"], 1.0, law["125"]], color="black", linestyle=style, linewidth=0.8, label=label)
@@ -64,7 +65,7 @@ def main(argv):
     right.set_xlabel("temperature (C)")
     right.set_ylabel("fraction carried")
     right.set_xticks(TEMPS)
-    right.legend(fontsize=7)
+    right.legend(fontsize=7, loc="upper left")
     right.grid(alpha=0.3)
 
     figure.suptitle(caption, fontsize=9)

@@ -147,7 +147,7 @@ model/adc_model.sv is the converter as fifteen comparators around the converter'
 
 where the tap follows from refp and refn through the ladder's segment resistances and the reference sources' resistance, balance is the input difference at which the slice switches at its trim value in calibration or in conversion, offset is a seeded draw of the raw offset, and noise a seeded draw at every decision. Its parameters are read from a file (PARAMS), one per corner in model/params, written by the model bench. model/README.md gives the file format and the model's testbenches.
 
-The model bench takes every parameter from block simulations at the corner, in the same run: the segment resistances from the ladder's operating point behind the 50 ohm sources, the balance at every value from DC sweeps of the extracted slice's preamplifier, placed on the line through the thresholds that the slice's latch decides at values 4, 35 and 67 (slice_search's staircases), the noise from slice_noise's .noise, and the raw offset's spread from the preamplifier's balance at mid-scale over 32 seeded draws of the kit's mismatch. The latch moves every threshold by about +4.8 mV and takes about 5 % off the trim against the DC balance, which the line carries into the model (doc/notes/model-latch-offset.md). The raw offset's spread leaves out the latch's own mismatch.
+The model bench takes every parameter from block simulations at the corner, in the same run: the segment resistances from the ladder's operating point behind the 50 ohm sources, the balance at every value from DC sweeps of the extracted slice's preamplifier, placed on the line through the thresholds that the slice's latch decides at values 4, 35 and 67 (slice_search's staircases), the noise from slice_noise's .noise, and the raw offset's spread from the preamplifier's balance at mid-scale over 32 seeded draws of the kit's mismatch. The latch moves every threshold by about +4.8 mV and takes about 5 % off the trim against the DC balance, which the line carries into the model (doc/notes/model-latch-offset.md). The raw offset's spread leaves out the latch's own mismatch, which is 4.96 mV sigma at the input at tt on the schematic ("Trim temperature law"), so the model draws about half of the raw spread of about 5.8 mV; this is listed in signoff/pending. SNDR and the agreement do not depend on it, since calibration removes the raw offset and the agreement bench loads fixed codes.
 
 The parameters at each corner, from model/params (the model bench's runs that `make model-params` names in each file's header):
 
@@ -192,7 +192,7 @@ Records too long for CI run on the model with these parameter files (`make model
 | Residual offset, 99.9th percentile | 1.57 mV | 1.29 mV | 1.72 mV |
 | Residual offset, worst | 2.508 mV | 1.808 mV | 2.509 mV |
 
-The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. The sign-off row, 16 transistor samples a corner, is met with 0.975 mV; the tail is listed in signoff/pending. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
+The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. With the latch's share added to the raw offsets (about 5.8 mV sigma in all, doc/review/model-residual-latch.txt) no slice of 15,000 a corner ends above 2.5 mV, the worst at 2.18, 1.74 and 2.35 mV, so the tail depends on the draws near those boundaries. The sign-off row, 16 transistor samples a corner, is met with 0.975 mV; the tail is listed in signoff/pending. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
 
 ## Plots
 
