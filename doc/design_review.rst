@@ -71,7 +71,7 @@ First review
      - Sixteen whole-converter transients may put CI at 40 to 60 minutes.
      - margin
      - Staircase threshold search, ramp limited to the span of the transitions, few saved vectors.
-     - ``review-r11`` with each group of units one instance (m and mult) and the 0.6/0.21 um unit: one adc_ramp run at tt takes 548 s of CPU with other review runs sharing the machine, and one slice_hold run 53.6 s over its six ngspice runs. Before the units were merged an adc_ramp run took 1681 s of analysis, 6.5 minutes of reading and 4.9 GB, and the whole CI took 7336 s (doc/notes/adc-ramp-memory.md). In the CI run of commit 7a079e7 on a clean clone the twelve adc_ramp runs took 455 to 785 s of CPU each, eight jobs at a time, and the whole CI 1603 s (27 minutes) on 8 cores, with the power-up review run sharing the machine for most of it, against the 30 minute aim. The power-up run has run in CI since, as the row powerup_function: in the CI run of commit 386c7d3 it took 1409 s of CPU, started about 13 minutes in, after the adc_ramp runs, and set the whole CI at 2257 s (38 minutes).
+     - ``review-r11`` with each group of units one instance (m and mult) and the 0.6/0.21 um unit: one adc_ramp run at tt takes 548 s of CPU with other review runs sharing the machine, and one slice_hold run 53.6 s over its six ngspice runs. Before the units were merged an adc_ramp run took 1681 s of analysis, 6.5 minutes of reading and 4.9 GB, and the whole CI took 7336 s (doc/notes/adc-ramp-memory.md). In the CI run of commit 7a079e7 on a clean clone the twelve adc_ramp runs took 455 to 785 s of CPU each, eight jobs at a time, and the whole CI 1603 s (27 minutes) on 8 cores, with the power-up review run sharing the machine for most of it, against the 30 minute aim. The power-up run has run in CI since, as the row powerup_function: in the CI run of commit 386c7d3 it took 1409 s of CPU, started about 13 minutes in, after the adc_ramp runs, and set the whole CI at 2257 s (38 minutes). With the drawn slice, the model and the agreement runs, the CI run of 4ca1e0d took 6914 s (115 minutes): twelve adc_ramp runs of 1394 to 2094 s of CPU, three agreement runs of 965 to 1107 s, three model runs of 426 to 489 s and the power-up run of 1282 s (its staircase now in 2.5 mV steps, doc/notes/ci-time-powerup-tail.md), with a review run of 16 slice_hold samples sharing the machine for part of it. The 30 minute aim is missed by far; the two hour bound holds with little margin.
    * - R13
      - A sign-only search leaves up to a full step.
      - margin

@@ -16,9 +16,9 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 883a54a with an empty HOME (5319 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` ends in SIGNOFF PASS, and `signoff run signoff/adc.toml` in SIGNOFF OPEN with only sndr and model_agreement open, because that run came before the model. The model bench and the agreement bench have since been run by hand at tt, slow and fast (datasheet, "Model"), and have not yet been through CI.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending only.
 
-Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn yet, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason. The stretch rows gate nothing, and offset_span_stretch is missed. powerup_function and decision_time_crossing are the project's own rows.
+Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -30,46 +30,59 @@ Every transistor bench of signoff/adc.toml simulates the drawn slice, bias refer
 | calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | extracted slice, bias and clock | at most 3 | 2.1716 | ns | slow temp=125 | 1.6887 | 2.1716 | met |
 | supply current at 100 MS/s (transistors) | extracted slice, bias and clock, schematic ladder | at most 2.5 | 1.6796 | mA | tt | 1.6796 | 1.6796 | met on the schematic |
-| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model | at least 23 |  | dB |  |  |  | not measured |
-| model transition levels against the transistors at the same trim codes | model and transistors | at most 0.25 |  | LSB |  |  |  | not measured |
+| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model, parameters from the extracted slice, bias and clock and the schematic ladder | at least 23 | 23.941 | dB | fast | 23.941 | 24.698 | met on the schematic |
+| model transition levels against the transistors at the same trim codes | model, and extracted slice, bias and clock with the schematic ladder | at most 0.25 | 0.1 | LSB | tt | 0.1 | 0.1 | met on the schematic |
 | bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | extracted bias | at most 5 | 0.09853 | us | slow ramp_us=0.1 | 0.07808 | 0.09853 | met |
 | self-checking logic bench around the model (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations after the stock OpenROAD flow | routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | routed logic | at least 0 | 0.758 | ns | tt | 0.758 | 0.758 | met |
-| worst hold slack at slow and fast corners with a 5% derate | routed logic | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
+| worst setup slack at slow and fast corners with a 5% derate, 100 MHz | routed logic | at least 0 | 0.312 | ns | tt | 0.312 | 0.312 | met |
+| worst hold slack at slow and fast corners with a 5% derate | routed logic | at least 0 | 0.121 | ns | tt | 0.121 | 0.121 | met |
 | comparator input-referred noise, an estimate from .noise | extracted slice, bias and clock | no limit | 218.52 | uV | tt | 186.63 | 267.25 | measured (stretch) |
 | residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | extracted slice, bias and clock | at most 2 | 5.15 | mV | tt sample 2 | 0.4 | 5.15 | missed (stretch) |
 | calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
 | whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps | extracted slice, bias and clock | at most 3 | 2.0187 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6518 | 2.0187 | met |
 
-The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice, bias reference and clock buffer, which also pass DRC in Magic and KLayout and LVS):
+The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice, bias reference and clock buffer, which also pass DRC in Magic and KLayout and LVS in Netgen):
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | extracted slice, bias and clock | at most 3 | 2.1529 | ns | slow temp=125 | 1.6751 | 2.1529 | met |
 | decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.0061 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6378 | 2.0061 | met |
 
-The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. The three longest runs of the CI were adc_ramp slow samples 2 and 1 and the power-up run (1654, 1632 and 1628 s of CPU). signoff started the power-up run only after the mismatch samples, so it ended the run with most of the machine idle, which accounts for much of the wall time above the 30 minute aim. One adc_ramp run holds at most 1.09 GB (doc/notes/adc-ramp-memory.md). The transfer and DNL of the tt run are plotted in doc/plots/adc_ramp_tt.png.
+The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. The power-up run steps its staircase by 2.5 mV, so its DNL is read at 0.2 LSB resolution and is not a row.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cpu_s |
 |---|---|---|---|---|---|
-| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7751 | 1410 |
-| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8268 | 1485 |
-| adc_ramp fast sample 2 | 0 | 0.1111 | 0.2850 | 1.8138 | 1358 |
-| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7411 | 1092 |
-| adc_ramp slow | 0 | 0.0938 | 0.2850 | 1.5972 | 1472 |
-| adc_ramp slow sample 1 | 0 | 0.1318 | 0.2850 | 1.6582 | 1632 |
-| adc_ramp slow sample 2 | 0 | 0.1250 | 0.2850 | 1.6521 | 1654 |
-| adc_ramp slow sample 3 | 0 | 0.1250 | 0.2850 | 1.5433 | 1565 |
-| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1437 |
-| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7355 | 1582 |
-| adc_ramp tt sample 2 | 0 | 0.0937 | 0.2850 | 1.7256 | 1583 |
-| adc_ramp tt sample 3 | 0 | 0.1181 | 0.2850 | 1.6347 | 1577 |
-| adc_vdd_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1628 |
+| adc_ramp fast | 0 | 0.1024 | 0.2850 | 1.7795 | 1716 |
+| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8268 | 1621 |
+| adc_ramp fast sample 2 | 0 | 0.1111 | 0.2850 | 1.8138 | 1773 |
+| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7411 | 1394 |
+| adc_ramp slow | 0 | 0.0938 | 0.2850 | 1.5972 | 1911 |
+| adc_ramp slow sample 1 | 0 | 0.1318 | 0.2850 | 1.6582 | 2043 |
+| adc_ramp slow sample 2 | 0 | 0.1250 | 0.2850 | 1.6521 | 2094 |
+| adc_ramp slow sample 3 | 0 | 0.1250 | 0.2850 | 1.5433 | 1974 |
+| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6796 | 1881 |
+| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7355 | 2076 |
+| adc_ramp tt sample 2 | 0 | 0.0937 | 0.2850 | 1.7256 | 1911 |
+| adc_ramp tt sample 3 | 0 | 0.1181 | 0.2850 | 1.6347 | 1955 |
+| adc_vdd_ramp tt | 0 | 0.1250 | 0.2850 | 1.6806 | 1282 |
+
+The model and agreement runs of the same CI run (meas/model_bench.py and meas/agreement.py; the model's other figures are in the datasheet):
+
+| Run | Figure | cpu_s |
+|---|---|---|
+| model fast | sndr_db 23.941 | 426 |
+| model slow | sndr_db 24.698 | 429 |
+| model tt | sndr_db 24.489 | 489 |
+| agreement fast | transition_error_lsb 0.1000 | 965 |
+| agreement slow | transition_error_lsb 0.1000 | 1107 |
+| agreement tt | transition_error_lsb 0.1000 | 1096 |
+
 
 In conversion the logic draws 0.54 mW (0.30 mA) at tt, 0.41 mW (0.26 mA) at slow and 0.69 mW (0.36 mA) at fast, from report_power on the routed logic with the switching activity of the logic bench's conversion (`make review-r22`, doc/review/review-r22.txt). With the 1.68 mA supply current at tt the converter draws 1.98 mA in conversion, against the specification's 2.5 mA. During the 0.285 us of calibration after reset the logic draws 1.27 mA at tt (datasheet, "Supply current").
+
+The CI run took 115 minutes, against the 30 minute aim: the twelve adc_ramp runs took 1394 to 2094 s of CPU each, the power-up run started after the other spec runs and held the end, and a review run of 16 slice_hold samples shared the machine for part of the time. What is still unmet is listed in signoff/pending.
 
 ## Blocks
 

@@ -89,9 +89,9 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | Bias start-up | 0.1 us and 20 us VDD ramps | 0.099 us | 5 us | bias_start | extracted |
 | Input-referred noise | estimate from .noise | 187 to 267 uV rms (219 uV at tt) | | slice_noise | extracted |
 | SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.70 dB (slow) | 23 dB | model | model |
-| Model against transistors | same trim codes | see "Model" | 0.25 LSB | agreement | model and extracted |
+| Model against transistors | same trim codes, largest of 15 transitions | 0.1 LSB (one ramp step) | 0.25 LSB | agreement | model and extracted |
 
-The hand runs of the model bench before CI (`signoff sim signoff/adc.toml model --corner X`) gave SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
+The model bench gives SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast in sign-off, the same as its hand runs, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
 
 ### DNL and its resolution
 
@@ -172,9 +172,9 @@ The agreement bench loads the same fifteen codes into the transistor converter a
 
 | Corner | transition_error_lsb | Worst comparator | Run |
 |---|---|---|---|
-| tt | 0.10 | 8 | `signoff sim signoff/adc.toml agreement --corner tt` |
-| slow | 0.10 | 4 | the same at slow |
-| fast | 0.10 | 11 | the same at fast |
+| tt | 0.10 | 8 | `signoff sim signoff/adc.toml agreement --corner tt`, and sign-off (0.10) |
+| slow | 0.10 | 4 | the same at slow, and sign-off (0.10) |
+| fast | 0.10 | 11 | the same at fast, and sign-off (0.10) |
 
 At tt and fast fourteen comparators switch at the same step in both and one a step apart; at slow eleven do, three switch one step later in the transistors and one one step earlier. The model therefore agrees to within the ramp's resolution of 0.1 LSB. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md). The sign-off figures are in the README.
 
