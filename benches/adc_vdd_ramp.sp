@@ -44,6 +44,7 @@ rvin vin_src vin 50
 .control
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
+.include $ROOT/benches/adc_trim_save.inc
 tran 2.5n 2980n
 set wr_singlescale
 set wr_vecnames
@@ -52,6 +53,7 @@ echo "vdd $&vddc" > ramp_params.txt
 echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt
 echo "latency_cycles 2" >> ramp_params.txt
+.include $ROOT/benches/adc_trim_print.inc
 .include $ROOT/benches/cpu_time.inc
 .endc
 .end

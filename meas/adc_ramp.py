@@ -9,6 +9,8 @@ import sys
 COLUMNS = ["v(vin)", "v(refp)", "v(refn)", "v(rst_n)", "v(cal_done)",
            "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(qsupply)"]
 PARAMS = ["vdd", "period_ns", "first_edge_ns", "latency_cycles"]
+SLICES = 15
+TRIM_BITS = 7
 
 
 class RampError(Exception):
@@ -34,6 +36,30 @@ def read_params(path):
         if name not in params:
             raise RampError(f"{path}: no {name}")
     return params
+
+
+def read_trims(path):
+    """Patterns the fifteen slices hold at the end of the run, from the deck's trims.txt."""
+    if not os.path.isfile(path):
+        raise RampError(f"missing {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["slice", "pattern"]:
+        raise RampError(f"{path}: no 'slice pattern' header")
+    patterns = {}
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            slice_number, pattern = (int(float(field)) for field in fields)
+        except ValueError:
+            raise RampError(f"{path}:{number}: expected 'slice pattern' as two numbers")
+        if slice_number in patterns or not 1 <= slice_number <= SLICES:
+            raise RampError(f"{path}:{number}: slice {slice_number} repeated or out of range")
+        if not 0 <= pattern < 1 << TRIM_BITS:
+            raise RampError(f"{path}:{number}: pattern {pattern} is not a {TRIM_BITS}-bit pattern")
+        patterns[slice_number] = pattern
+    if len(patterns) != SLICES:
+        raise RampError(f"{path}: {len(patterns)} slices, not {SLICES}")
+    return [patterns[k] for k in range(1, SLICES + 1)]
 
 
 def read_table(path):
@@ -180,9 +206,11 @@ def main(argv=None):
         params = read_params(os.path.join(arguments.folder, "ramp_params.txt"))
         table = read_table(os.path.join(arguments.folder, "ramp.txt"))
         result = figures(table, params)
+        trims = read_trims(os.path.join(arguments.folder, "trims.txt"))
     except RampError as error:
         print(f"adc_ramp: {error}", file=sys.stderr)
         return 2
+    print("trim patterns held, slices 1 to 15: " + " ".join(f"{pattern:07b}" for pattern in trims))
     print("codes from cal_done: " + " ".join(str(code) for code in result["codes"]))
     print("transitions (mV): " + " ".join(f"{value * 1e3:.2f}" for value in result["transitions_v"]))
     print("dnl by code (LSB): " + " ".join(f"{value:+.3f}" for value in result["dnl"]))

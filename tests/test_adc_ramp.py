@@ -17,6 +17,16 @@ COLUMNS = ["v(vin)", "v(refp)", "v(refn)", "v(rst_n)", "v(cal_done)",
            "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(qsupply)"]
 
 
+TRIMS = [64, 63, 1, 127, 0, 70, 35, 36, 100, 27, 64, 65, 66, 5, 120]
+
+
+def write_trims(folder, patterns=TRIMS, header="slice pattern"):
+    with open(os.path.join(folder, "trims.txt"), "w") as handle:
+        handle.write(header + "\n")
+        for k, pattern in enumerate(patterns, 1):
+            handle.write(f"{k} {pattern}\n")
+
+
 def write_run(folder, shifts_mv=None, corrupt_edge=None, done_ns=420.0, end_code=15,
               supply_ma=1.5, release_ns=20.0):
     """Ideal 16-level quantiser on a 0.8 to 1.0 V ladder, thresholds midway between ramp samples."""
@@ -61,6 +71,7 @@ def write_run(folder, shifts_mv=None, corrupt_edge=None, done_ns=420.0, end_code
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     with open(os.path.join(folder, "ramp_params.txt"), "w") as handle:
         handle.write("vdd 1.8\nperiod_ns 10\nfirst_edge_ns 0\nlatency_cycles 2\n")
+    write_trims(folder)
     return folder
 
 
@@ -148,4 +159,38 @@ def test_never_calibrated_fails(tmp_path):
 
 def test_ramp_short_of_last_transition_fails(tmp_path):
     write_run(tmp_path, end_code=14)
+    assert script(tmp_path).returncode != 0
+
+
+def test_script_prints_trim_patterns(tmp_path):
+    completed = script(write_run(tmp_path))
+    assert completed.returncode == 0
+    line = next(line for line in completed.stdout.splitlines() if line.startswith("trim patterns"))
+    assert line.split(": ")[1].split() == [f"{pattern:07b}" for pattern in TRIMS]
+
+
+def test_trims_read_in_slice_order(tmp_path):
+    with open(tmp_path / "trims.txt", "w") as handle:
+        handle.write("slice pattern\n")
+        for k in range(15, 0, -1):
+            handle.write(f"{k} {TRIMS[k - 1]}\n")
+    assert adc_ramp.read_trims(tmp_path / "trims.txt") == TRIMS
+
+
+def test_missing_trims_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(tmp_path / "trims.txt")
+    assert script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("patterns", [TRIMS[:14], TRIMS[:14] + [128], TRIMS[:14] + ["x"]])
+def test_garbled_trims_fail(tmp_path, patterns):
+    write_run(tmp_path)
+    write_trims(tmp_path, patterns)
+    assert script(tmp_path).returncode != 0
+
+
+def test_trims_without_header_fail(tmp_path):
+    write_run(tmp_path)
+    write_trims(tmp_path, header="slice code")
     assert script(tmp_path).returncode != 0
