@@ -5,9 +5,8 @@ slice_search: one slice on the lowest tap, one step of a calibration or threshol
 * vin is 0 V until gate_ns, then base + step * (m - 50) in cycle m, stepping at falling clock edges
 * first_m..last_m are the cycles whose decisions are read
 
-* supply
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
+* supply, bias reference and clock buffer loaded as in the converter
+.include $ROOT/benches/slice_fixture.inc
 
 * lowest tap behind its thevenin resistance of the ladder and the 50 ohm sources
 vtap tap_src 0 0.8125
@@ -40,9 +39,6 @@ vti4 ti4 0 {bit4 * vdd}
 vti5 ti5 0 {bit5 * vdd}
 vti6 ti6 0 {bit6 * vdd}
 
-* dut with its own bias and clock buffer
-xbias vdd 0 nbias bias
-xclock clk clk_int vdd 0 clock
 xdut vin tapp tapn cal t0 t1 t2 t3 t4 t5 t6 clk_int nbias q vdd 0 slice
 cwire_q q 0 5f
 

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 
@@ -11,8 +12,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_bench  # noqa: E402
 from model_bench import SLICES, BenchError, figures  # noqa: E402
 
-LSB_V = 0.2 / 16
 STEP_V = 1.25e-3
+FINE_V = 0.25e-3
+FINE_HALF_STEPS = 3
 MARGIN_V = 8e-3
 LOW_VALUE = 4
 HIGH_VALUE = 67
@@ -21,7 +23,11 @@ PERIOD_NS = 10
 RELEASE_NS = 45
 FIRST_EDGE = 10
 READ_AFTER_NS = 8
+LATENCY = 2
 IMAGE = "$ROOT/build/logic/adc_logic_cosim_15.vvp"
+
+# the converter benches' integration setting (doc/review/review-convergence.txt)
+TRAN = "tran 2.5n {stop} 0 100p"
 
 
 def spread_values(balance_conv):
@@ -70,19 +76,49 @@ def worst_difference(transistor, model):
     return worst + 1, differences[worst]
 
 
-def deck(start, steps, patterns, vdd):
+def ladder_lsb(taps):
+    """The converter's LSB from its own taps, (tap15 - tap1) / 14."""
+    if len(taps) != SLICES:
+        raise BenchError(f"expected {SLICES} taps, got {len(taps)}")
+    if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
+        raise BenchError("the taps do not rise")
+    return (taps[-1] - taps[0]) / (SLICES - 1)
+
+
+def coarse_levels(levels):
+    start, steps = ramp_span(levels)
+    return [start + STEP_V * m for m in range(steps)]
+
+
+def fine_windows(centres, half_steps=FINE_HALF_STEPS, step=FINE_V):
+    """For each slice, levels in steps of step about its centre; the windows follow in slice order."""
+    return [[centre + step * j for j in range(-half_steps, half_steps + 1)] for centre in centres]
+
+
+def staircase_deck(levels, patterns, vdd, tran):
+    """The converter with loaded patterns and vin stepping through levels, one a cycle. Level m is read
+    at rising edge FIRST_EDGE + m; vin moves during the falling clock edge before it, so the source
+    adds no breakpoint of its own."""
     sources = []
     for slice_index, pattern in enumerate(patterns):
         for bit in range(TRIM_BITS):
             index = TRIM_BITS * slice_index + bit
             sources.append(f"vti{index} ti{index} 0 {vdd * (pattern >> bit & 1)}")
-    first_step_ns = RELEASE_NS + 10
-    stop_ns = (FIRST_EDGE + steps) * PERIOD_NS + READ_AFTER_NS + 2
-    edges = [(FIRST_EDGE + m) * PERIOD_NS for m in range(steps)]
+    points = [f"0 {levels[0]!r}"]
+    for m in range(1, len(levels)):
+        fall_ns = (FIRST_EDGE + m) * PERIOD_NS - PERIOD_NS / 2
+        points.append(f"{fall_ns - 0.05:.2f}n {levels[m - 1]!r} {fall_ns + 0.05:.2f}n {levels[m]!r}")
+    stop_ns = (FIRST_EDGE + len(levels) - 1 + LATENCY) * PERIOD_NS + READ_AFTER_NS + 2
     saves = " ".join(f"v(q{k})" for k in range(1, SLICES + 1))
     trims = " ".join(f"v(t{i})" for i in range(TRIM_BITS * SLICES))
     return f"""
-vsupply vdd 0 {vdd}
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_sense 0.5
+vsense vdd_sense vdd 0
+fcharge 0 qsupply vsense 1
+ccharge qsupply 0 1
+rcharge qsupply 0 1e12
+.ic v(qsupply)=0
 vrefp refp_src 0 1.0
 rrefp refp_src refp 50
 vrefn refn_src 0 0.8
@@ -93,11 +129,9 @@ vrst rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {vdd})
 vload trim_load 0 {vdd}
 {chr(10).join(sources)}
 
-* staircase stepping at falling edges, level m read at the rising edge {FIRST_EDGE} + m
-vgate gate 0 pwl(0 0 {first_step_ns}n 0 {first_step_ns + 0.1}n 1)
-vramp ramp 0 pwl(0 0 5n 0 5005n 500)
-vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = {start!r} + {STEP_V!r} * max(0, v(ramp) - v(saw) - {FIRST_EDGE - 1}) * v(gate)
+vvin vin_src 0 pwl(
+{chr(10).join('+ ' + point for point in points)}
++ )
 rvin vin_src vin 50
 
 .include {os.path.join('$ROOT', 'analog', 'adc.sp')}
@@ -107,13 +141,13 @@ rvin vin_src vin 50
 .option interp
 .control
 set num_threads=1
-save v(vin) {saves} {trims}
-tran 2.5n {stop_ns}n
+save v(vin) v(qsupply) v(code0) v(code1) v(code2) v(code3) {saves} {trims}
+{tran.format(stop=f"{stop_ns}n")}
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(vin) {saves}
+wrdata ramp.txt v(vin) v(qsupply) v(code0) v(code1) v(code2) v(code3) {saves}
 wrdata trims.txt {trims}
-echo "edges_ns {' '.join(str(edge) for edge in edges)}" > edges.txt
 .endc"""
 
 
@@ -146,28 +180,102 @@ def read_table(path, names):
     return {name: [row[index] for row in rows] for index, name in enumerate(header)}
 
 
-def transistor_transitions(folder, start, steps, patterns, vdd):
+def held_patterns(folder, vdd):
+    trims = read_table(os.path.join(folder, "trims.txt"), [f"v(t{i})" for i in range(TRIM_BITS * SLICES)])
+    held = sample(trims, trims["time"][-1])
+    return [sum(1 << bit for bit in range(TRIM_BITS) if held[f"v(t{TRIM_BITS * k + bit})"] > vdd / 2)
+            for k in range(SLICES)]
+
+
+def decisions_of(folder, levels, vdd):
+    """Each comparator's decision at every level of the staircase, q1 first."""
     q_names = [f"v(q{k})" for k in range(1, SLICES + 1)]
     table = read_table(os.path.join(folder, "ramp.txt"), ["v(vin)"] + q_names)
-    trims = read_table(os.path.join(folder, "trims.txt"),
-                       [f"v(t{i})" for i in range(TRIM_BITS * SLICES)])
-    held = sample(trims, trims["time"][-1])
-    for slice_index, pattern in enumerate(patterns):
-        read = sum(1 << bit for bit in range(TRIM_BITS)
-                   if held[f"v(t{TRIM_BITS * slice_index + bit})"] > vdd / 2)
-        if read != pattern:
-            raise BenchError(f"slice {slice_index + 1} holds pattern {read:07b}, not the loaded {pattern:07b}")
-    levels = [start + STEP_V * m for m in range(steps)]
-    decisions = {name: [] for name in q_names}
-    for m in range(steps):
+    decisions = [[] for _ in q_names]
+    for m, level in enumerate(levels):
         edge_s = (FIRST_EDGE + m) * PERIOD_NS * 1e-9
         at_edge = sample(table, edge_s - 0.2e-9)
-        if abs(at_edge["v(vin)"] - levels[m]) > 0.1e-3:
-            raise BenchError(f"vin reads {at_edge['v(vin)']:.5f} V at edge {m}, expected {levels[m]:.5f} V")
+        if abs(at_edge["v(vin)"] - level) > 0.1e-3:
+            raise BenchError(f"vin reads {at_edge['v(vin)']:.5f} V at edge {m}, expected {level:.5f} V")
         after = sample(table, edge_s + READ_AFTER_NS * 1e-9)
-        for name in q_names:
-            decisions[name].append(after[name] > vdd / 2)
-    return [transition(levels, decisions[name]) for name in q_names]
+        for k, name in enumerate(q_names):
+            decisions[k].append(after[name] > vdd / 2)
+    return decisions
+
+
+def codes_and_supply(folder, levels, vdd):
+    """The output code of every level, LATENCY cycles after its edge, and the mean supply current
+    over the staircase."""
+    names = ["v(qsupply)"] + [f"v(code{bit})" for bit in range(4)]
+    table = read_table(os.path.join(folder, "ramp.txt"), names)
+    codes = []
+    for m in range(len(levels)):
+        read_s = ((FIRST_EDGE + m + LATENCY) * PERIOD_NS + PERIOD_NS / 2) * 1e-9
+        if read_s > table["time"][-1]:
+            break
+        at = sample(table, read_s)
+        codes.append(sum(1 << bit for bit in range(4) if at[f"v(code{bit})"] > vdd / 2))
+    first_s = FIRST_EDGE * PERIOD_NS * 1e-9
+    at_first = sample(table, first_s)
+    supply = (table["v(qsupply)"][-1] - at_first["v(qsupply)"]) / (table["time"][-1] - at_first["time"])
+    return codes, supply
+
+
+def window_decisions(windows, decisions):
+    """Split a staircase of windows laid end to end into each slice's own decisions in its window."""
+    if sum(len(window) for window in windows) != len(decisions[0]):
+        raise BenchError("the windows and the staircase differ in length")
+    own, first = [], 0
+    for k, window in enumerate(windows):
+        own.append(decisions[k][first:first + len(window)])
+        first += len(window)
+    return own
+
+
+def run_staircase(blocks, name, levels, patterns, tran):
+    """One converter run through levels; returns the decisions and ngspice's run statistics."""
+    body = staircase_deck(levels, patterns, blocks.vdd, tran).replace("$ROOT", blocks.root)
+    body = body.replace(os.path.join(blocks.root, "benches", "adc_load_logic.inc"),
+                        os.path.join(blocks.folder, "adc_load_logic.inc"))
+    text = blocks.spice(name, body)
+    held = held_patterns(blocks.folder, blocks.vdd)
+    for k, (read, pattern) in enumerate(zip(held, patterns), 1):
+        if read != pattern:
+            raise BenchError(f"{name}: slice {k} holds pattern {read:07b}, not the loaded {pattern:07b}")
+    return decisions_of(blocks.folder, levels, blocks.vdd), run_statistics(text)
+
+
+STATISTICS = {
+    "tran_points": r"Transient timepoints\s*=\s*(\d+)",
+    "accepted": r"Accepted timepoints\s*=\s*(\d+)",
+    "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+    "iterations": r"Transient iterations\s*=\s*(\d+)",
+    "cpu_s": r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)",
+    "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)",
+    "factor_s": r"Transient factor time\s*=\s*([0-9.eE+-]+)",
+    "trunc_s": r"Transient trunc time\s*=\s*([0-9.eE+-]+)",
+}
+
+
+def run_statistics(text):
+    found = {}
+    for name, pattern in STATISTICS.items():
+        match = re.search(pattern, text)
+        if match:
+            found[name] = float(match.group(1))
+    return found
+
+
+def link_logic(blocks):
+    """The logic image linked into the run folder, which ngspice reaches by a lower-case path."""
+    link = os.path.join(blocks.folder, "cosim_15.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(IMAGE.replace("$ROOT", blocks.root), link)
+    with open(os.path.join(blocks.root, "benches", "adc_load_logic.inc")) as handle:
+        logic = handle.read().replace(f'sim_args=["{IMAGE}"]', 'sim_args=["./cosim_15.vvp"]')
+    with open(os.path.join(blocks.folder, "adc_load_logic.inc"), "w") as handle:
+        handle.write(logic)
 
 
 def main(argv=None):
@@ -178,10 +286,11 @@ def main(argv=None):
     except BenchError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 2
-    root, folder, vdd = blocks.root, blocks.folder, blocks.vdd
+    root, folder = blocks.root, blocks.folder
     try:
         params = model_bench.measure_blocks(blocks, with_noise=False, with_offsets=False)
         path = model_bench.write_params(folder, params)
+        lsb = ladder_lsb(params["taps"])
 
         values = spread_values(params["balance_conv"])
         patterns = [model_bench.pattern_of(value) for value in values]
@@ -192,34 +301,33 @@ def main(argv=None):
         for k, value in enumerate(values, 1):
             print(f"trim_value_{k} = {value}")
 
-        body = deck(start, steps, patterns, vdd).replace("$ROOT", root)
-        link = os.path.join(folder, "cosim_15.vvp")
-        if os.path.lexists(link):
-            os.remove(link)
-        os.symlink(IMAGE.replace("$ROOT", root), link)
-        body = body.replace(f'sim_args=["{IMAGE}"]', 'sim_args=["./cosim_15.vvp"]')
-        with open(os.path.join(root, "benches", "adc_load_logic.inc")) as handle:
-            logic = handle.read().replace(f'sim_args=["{IMAGE}"]', 'sim_args=["./cosim_15.vvp"]')
-        with open(os.path.join(folder, "adc_load_logic.inc"), "w") as handle:
-            handle.write(logic)
-        body = body.replace(os.path.join(root, "benches", "adc_load_logic.inc"),
-                            os.path.join(folder, "adc_load_logic.inc"))
-        blocks.spice("converter", body)
-        transistor = transistor_transitions(folder, start, steps, patterns, vdd)
-
         text = model_bench.model_run(root, folder, "adc_model_ramp_tb",
                                      [f"+params={path}", f"+codes={codes}", "+noise=0",
                                       f"+start={start!r}", f"+step={STEP_V!r}", f"+steps={steps}"])
-        found = figures(text, [f"transition_{k}" for k in range(1, SLICES + 1)])
-        model = [found[f"transition_{k}"] for k in range(1, SLICES + 1)]
+        found = figures(text, [f"threshold_{k}" for k in range(1, SLICES + 1)])
+        model = [found[f"threshold_{k}"] for k in range(1, SLICES + 1)]
+
+        # transistors: a coarse staircase over every level, then fine windows about each crossing
+        link_logic(blocks)
+        levels = coarse_levels(model)
+        decisions, _ = run_staircase(blocks, "coarse", levels, patterns, TRAN)
+        coarse = [transition(levels, own) for own in decisions]
+        windows = fine_windows(coarse)
+        decisions, _ = run_staircase(blocks, "fine", [level for window in windows for level in window],
+                                     patterns, TRAN)
+        own = window_decisions(windows, decisions)
+        transistor = [transition(window, reading) for window, reading in zip(windows, own)]
+        print("trim patterns held, slices 1 to 15: " + " ".join(f"{pattern:07b}" for pattern in patterns))
 
         for k, (a, b) in enumerate(zip(transistor, model), 1):
             print(f"transition_{k}_v = {a:.5f}")
-            print(f"model_transition_{k}_v = {b:.5f}")
+            print(f"model_threshold_{k}_v = {b:.5f}")
         worst, difference = worst_difference(transistor, model)
+        print(f"ladder_lsb_mv = {lsb * 1e3:.3f}")
         print(f"worst_slice = {worst}")
-        print(f"transition_signed_lsb = {difference / LSB_V:.4f}")
-        print(f"transition_error_lsb = {abs(difference) / LSB_V:.4f}")
+        print(f"transition_signed_lsb = {difference / lsb:.4f}")
+        print(f"transition_resolution_lsb = {FINE_V / 2 / lsb:.4f}")
+        print(f"transition_error_lsb = {abs(difference) / lsb:.4f}")
     except BenchError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

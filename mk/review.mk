@@ -6,7 +6,8 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split \
+	review-convergence-start review-convergence
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
@@ -145,3 +146,23 @@ review-trim-split: logic | $(REVIEW_OUT)
 	( cd $(TRIM_SPLIT_BUILD)-base && $(REVIEW_SIM) slice_op --corner tt --at temp=-40,27,125 ) $(RECORD)
 	$(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 16 --schematic -j $(CORES) --out $(TRIM_SPLIT_BUILD)-samples $(RECORD)
 	$(PYTHON) scripts/trim_split.py $(REVIEW_OUT)/$@.txt $(RECORD)
+
+# convergence of the converter benches at fixed codes (setting 0 is the benches' own, 4 the
+# reference); the codes and the transitions about which the windows sit come from adc_ramp's
+# calibration at each corner, written to review/convergence_start.txt by review-convergence-start
+CONVERTER := review/converter.toml
+
+review-convergence-start: all
+	: > review/convergence_start.txt.new
+	for corner in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner --samples 0 --out build/review-start/$$corner \
+	    | awk -v corner=$$corner '/^trim patterns held/ { sub(/.*: /, ""); print corner " patterns " $$0 } \
+	      /^transitions \(mV\)/ { sub(/.*: /, ""); print corner " transitions " $$0 }' \
+	    >> review/convergence_start.txt.new || exit 1; done
+	mv review/convergence_start.txt.new review/convergence_start.txt
+
+review-convergence: all | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONVERTER) converge --corner $$corner --at setting=0,1,2,3,4 -j 5 $(RECORD) || exit 1; done
+	$(SIGNOFF) sim $(CONVERTER) slice_stair --corner tt $(RECORD)

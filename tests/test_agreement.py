@@ -74,5 +74,63 @@ def test_worst_difference_needs_fifteen():
         agreement.worst_difference([0.9] * 14, [0.9] * 15)
 
 
-def test_lsb_is_the_window_over_sixteen():
-    assert agreement.LSB_V == pytest.approx(0.0125)
+TAPS = [0.8143 + 0.0114 * k for k in range(15)]
+
+
+def test_ladder_lsb_from_the_end_taps():
+    assert agreement.ladder_lsb(TAPS) == pytest.approx(0.0114)
+
+
+@pytest.mark.parametrize("taps", [TAPS[:14], TAPS[::-1], TAPS[:7] + [TAPS[6]] + TAPS[8:]])
+def test_ladder_lsb_bad_taps_fail(taps):
+    with pytest.raises(BenchError):
+        agreement.ladder_lsb(taps)
+
+
+def measured_error(model, transistor):
+    """The bench's own steps on a noiseless comparator model: coarse staircase, fine windows about
+    each coarse crossing, then the worst difference over the taps' LSB."""
+    levels = agreement.coarse_levels(model)
+    coarse = [agreement.transition(levels, [level > threshold for level in levels]) for threshold in transistor]
+    windows = agreement.fine_windows(coarse)
+    staircase = [level for window in windows for level in window]
+    decisions = [[level > threshold for level in staircase] for threshold in transistor]
+    own = agreement.window_decisions(windows, decisions)
+    fine = [agreement.transition(window, reading) for window, reading in zip(windows, own)]
+    worst, difference = agreement.worst_difference(fine, model)
+    return worst, difference / agreement.ladder_lsb(TAPS)
+
+
+@pytest.mark.parametrize("shift_mv, expected_lsb", [(2.4, 0.21), (3.7, 0.33), (-3.7, -0.33)])
+def test_known_shift_reads_within_resolution(shift_mv, expected_lsb):
+    model = [0.8571 + 0.00677 * k + 0.00031 * (k % 3) for k in range(15)]
+    transistor = list(model)
+    transistor[6] += shift_mv * 1e-3
+    transistor[2] += 0.3e-3
+    worst, error_lsb = measured_error(model, transistor)
+    resolution = agreement.FINE_V / 2 / agreement.ladder_lsb(TAPS)
+    assert worst == 7
+    assert error_lsb == pytest.approx(shift_mv / 11.4, abs=resolution)
+    assert error_lsb == pytest.approx(expected_lsb, abs=0.01)
+
+
+def test_fine_windows_step_a_quarter_millivolt_about_each_centre():
+    windows = agreement.fine_windows([0.85, 0.86])
+    assert len(windows) == 2
+    assert windows[0][agreement.FINE_HALF_STEPS] == pytest.approx(0.85)
+    steps = [later - earlier for earlier, later in zip(windows[1], windows[1][1:])]
+    assert steps == pytest.approx([0.25e-3] * (2 * agreement.FINE_HALF_STEPS))
+
+
+def test_window_decisions_take_each_slice_its_own_window():
+    windows = [[0.1, 0.2], [0.3, 0.4, 0.5]] + [[0.6]] * 13
+    decisions = [[k * 100 + m for m in range(18)] for k in range(15)]
+    own = agreement.window_decisions(windows, decisions)
+    assert own[0] == [0, 1]
+    assert own[1] == [102, 103, 104]
+    assert own[14] == [1417]
+
+
+def test_window_decisions_length_mismatch_fails():
+    with pytest.raises(BenchError):
+        agreement.window_decisions([[0.1, 0.2]] * 15, [[True] * 29] * 15)
