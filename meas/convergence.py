@@ -18,9 +18,9 @@ HALF_STEPS = 4
 SETTINGS = {
     "bench_2p5n": ("", "tran 2.5n {stop}"),
     "bound_100p": ("", "tran 2.5n {stop} 0 100p"),
-    "bound_100p_bypass": (".option bypass=1", "tran 2.5n {stop} 0 100p"),
-    "bound_150p_bypass": (".option bypass=1", "tran 2.5n {stop} 0 150p"),
-    "reference": (".option reltol=2.5e-4 trtol=1.75", "tran 2.5n {stop} 0 50p"),
+    "bound_100p_bypass": ("option bypass=1", "tran 2.5n {stop} 0 100p"),
+    "bound_150p_bypass": ("option bypass=1", "tran 2.5n {stop} 0 150p"),
+    "reference": ("option reltol=2.5e-4 trtol=1.75", "tran 2.5n {stop} 0 50p"),
 }
 
 
