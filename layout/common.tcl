@@ -523,7 +523,10 @@ proc row_bottom {name} {
 }
 
 # labels, on the metal3 column of a net or else on its first track
-proc net_label {net} {
+proc net_label {net {text ""}} {
+    if {$text eq ""} {
+        set text $net
+    }
     global rows row track vias column
     set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
     if {$name eq ""} {
@@ -534,12 +537,12 @@ proc net_label {net} {
         set x $column($net)
         box values [grid [expr {$x - 0.17}]]um [grid [expr {$y - 0.15}]]um \
             [grid [expr {$x + 0.17}]]um [grid [expr {$y + 0.15}]]um
-        label $net c metal3
+        label $text c metal3
     } else {
         set x [lindex $vias($name,$net) 0]
         box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
             [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-        label $net c metal2
+        label $text c metal2
     }
 }
 
@@ -555,7 +558,8 @@ proc label_ports {ports} {
 # The top cell is written in the work folder and its GDS moved up into build/layout, because a save
 # under a path would rename the cell to that path. Drawn rows in a cell of their own are flattened
 # into the top cell, whose .mag then moves up too. A top cell drawn in place keeps its device cells
-# as subcells, so its .mag stays beside them. Nets in probes get labels without being ports.
+# as subcells, so its .mag stays beside them. Nets in probes get labels without being ports, each a
+# net or a net and the text of its label.
 proc write_top {top drawn ports summary {probes {}}} {
     if {$drawn ne $top} {
         load $drawn
@@ -563,8 +567,8 @@ proc write_top {top drawn ports summary {probes {}}} {
     }
     load $top
     label_ports $ports
-    foreach net $probes {
-        net_label $net
+    foreach probe $probes {
+        net_label {*}$probe
     }
     select top cell
     set saved_units [units]

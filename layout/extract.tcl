@@ -34,6 +34,13 @@ if {[cellname list self] ne $cell} {
     puts stderr "extract: no cell $cell in $layout"
     exit 1
 }
+
+# The cell is flattened first, as signoff extracts it. With its device cells kept as subcells,
+# ext2spice gave one device a node's whole junction area and another its own terminal's area again.
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
 
 # extraction, capacitance only

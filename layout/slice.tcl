@@ -278,7 +278,31 @@ rect nwell [expr {-$array_half - 0.5}] [expr {[row_top array_taps_0] + 0.4}] \
 rect nwell -11.6 [expr {([row_bottom latch_n] + [row_top latch_p]) / 2.0}] \
     11.6 [expr {[row_bottom latch_taps_p] - 0.4}]
 
-# the preamplifier's inputs and outputs get labels too, so that benches can probe them by name
-write_top slice slice {vin tap tapn cal t0 t1 t2 t3 t4 t5 t6 clk nbias q vdd vss} \
-    "[llength $rows] rows, $columns metal3 columns" {inp inn outp outn}
+# labels
+# Every other net is labelled with its name in the flattened schematic (xlatch/on becomes xlatch_on),
+# so that the extraction names it as signoff's own does.
+proc schematic_net {net} {
+    if {$net in {on op dn dp clkb snb spb qs qr na nb}} {
+        return xlatch_$net
+    }
+    if {[regexp {^s([0-6])([pn])$} $net -> bit bank]} {
+        return xbank${bank}_s$bit
+    }
+    return [dict get {ltail xlatch_tail tail xpre_tail sp xpre_sp sn xpre_sn} $net]
+}
+
+set ports {vin tap tapn cal t0 t1 t2 t3 t4 t5 t6 clk nbias q vdd vss}
+set probes {}
+foreach name $rows {
+    foreach net $row($name,channel) {
+        if {$net in $ports || $net in [lmap probe $probes {lindex $probe 0}]} {
+            continue
+        }
+        if {[catch {schematic_net $net} text]} {
+            set text $net
+        }
+        lappend probes [list $net $text]
+    }
+}
+write_top slice slice $ports "[llength $rows] rows, $columns metal3 columns" $probes
 quit -noprompt

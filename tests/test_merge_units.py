@@ -122,3 +122,30 @@ def test_bad_input_fails(tmp_path, case, message):
     assert message in result.stderr
     assert not output.exists()
 
+
+
+def net_totals(path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from net_report import junction_totals
+    return {key: tuple(value) for key, value in junction_totals(path).items()}
+
+
+@pytest.mark.parametrize("case", ["four_units.spice", "groups_3_5.spice", "swapped.spice",
+                                  "symmetric.spice", "distinct.spice"])
+def test_net_junction_totals_kept(tmp_path, case):
+    merged(case, tmp_path)
+    before = net_totals(CASES / case)
+    after = net_totals(tmp_path / "own.spice")
+    assert set(after) == set(before)
+    for key, (area, perimeter) in before.items():
+        assert after[key] == pytest.approx((area, perimeter), rel=1e-5), key
+
+
+def test_symmetric_nets_stay_symmetric(tmp_path):
+    summary, lines = merged("symmetric.spice", tmp_path)
+    assert summary["devices_in"] == "10" and summary["instances_out"] == "4"
+    totals = net_totals(tmp_path / "own.spice")
+    assert totals["outp", "p"] == pytest.approx(totals["outn", "p"])
+    assert totals["xpre_sp", "p"] == pytest.approx(totals["xpre_sn", "p"])
+    assert totals["outp", "n"] == pytest.approx(totals["outn", "n"])
+    assert totals["outp", "p"] == pytest.approx((0.522, 5.34))
