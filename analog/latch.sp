@@ -8,7 +8,8 @@
 
 * clock inverter
 * 3/1.5 um in all, about half the gate width it drives (the 8 um tail and four 0.5 um reset devices),
-* drawn as one half each side of the latch so that clkb couples equally into both sides
+* drawn as one half each side of the latch; in the drawn slice clkb couples 0.86 and 0.82 fF into on
+* and op and 1.90 and 1.92 fF into dn and dp, and clk 0.13 fF into on and op and 0.03 fF into dn and dp
 xckp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xckn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xckp2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -12,6 +12,9 @@ file delete {*}[glob -nocomplain *.mag]
 set mirror {}
 set quiet {}
 
+# a mirrored pair that crosses the axis and a net drawn between its two tracks, west net first
+set centred {}
+
 # grid and metal
 
 proc grid {value} {
@@ -245,7 +248,7 @@ proc terminals {rowname liney} {
 # track slots of a channel: nets of the row above first, shared nets next, nets of the row below
 # last, so that stubs from above and from below never cross on different nets
 proc channel_slots {upper lower} {
-    global mirror quiet
+    global mirror quiet centred
     set above {}
     set below {}
     array set xs {}
@@ -283,6 +286,17 @@ proc channel_slots {upper lower} {
         } elseif {$index % 2 == 0} {
             lappend slots [lrange $merged $index [expr {$index + 1}]]
         }
+    }
+
+    # a pair on tracks of its own takes its centre net between them, where the first of the three was
+    foreach triple $centred {
+        set places [lmap net $triple {lsearch -exact $slots [list $net]}]
+        if {-1 in $places} {continue}
+        set first [tcl::mathfunc::min {*}$places]
+        foreach place [lsort -integer -decreasing $places] {
+            set slots [lreplace $slots $place $place]
+        }
+        set slots [linsert $slots $first {*}[lmap net $triple {list $net}]]
     }
 
     # only a quiet net alone on its track is spaced, never a track shared by a mirrored pair

@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] common.tcl]
 set mirror {{outp outn} {dn dp} {on op} {snb spb} {na nb}}
 set quiet {outp outn}
 
+# The latch outputs cross the axis to the regeneration gates, so below the nmos row they cannot
+# share a track. clkb runs between them there, one track from each.
+set centred {{on clkb op}}
+
 # device cells
 
 set unit [device_cell pfet_01v8 0.6 0.21 1]
@@ -204,23 +208,26 @@ tap inverter_taps_n p -$array_half $array_half vss
 # and its tail sit in a flipped row below, in the same well, so that the pair's drains meet the
 # sources of the regeneration pmos in one channel and the pair's gates face the channel below.
 
+# The input pair stands 1.6 um from its tail so that its drains clear the strips of the buffer pmos
+# above it.
 row latch_n flip 1 gap 2.6
 row latch_p
 row latch_in flip 1
-pack latch_in 0.8 [list \
+pack latch_in 1.6 [list \
     [list $latch_in outp {dn ltail dn}] \
     [list $latch_tail clkb {ltail vdd ltail}] \
     [list $latch_in outn {dp ltail dp}]]
 
 # one latch column each side of the axis, outward from the centre: pmos, then the nmos above it
-# The clock inverter is split into one half a side, so that clkb couples equally into both sides of
-# the latch; the output inverter closes the west side.
+# The clock inverter is split into one half a side and the output inverter closes the west side. The
+# buffer inverters stand next to the regeneration pair, so that the tracks of on and op end short of
+# the reset devices' clkb gates.
 set latch_pitch [expr {[width $latch_p1] + 0.5}]
 set latch_west {
     {plvt op {on dn} n1 op {on vss}}
+    {p1 on {snb vdd} n1 on {snb vss}}
     {{} {} {} nhalf clkb {on vss}}
     {{} {} {} nhalf clkb {dn vss}}
-    {p1 on {snb vdd} n1 on {snb vss}}
     {p1 snb {qs vdd} n1 snb {qs na}}
     {p1 qr {qs vdd} n1 qr {na vss}}
     {p15 clk {clkb vdd} n075 clk {clkb vss}}
@@ -228,9 +235,9 @@ set latch_west {
 }
 set latch_east {
     {plvt on {dp op} n1 on {vss op}}
+    {p1 op {vdd spb} n1 op {vss spb}}
     {{} {} {} nhalf clkb {vss op}}
     {{} {} {} nhalf clkb {vss dp}}
-    {p1 op {vdd spb} n1 op {vss spb}}
     {p1 spb {vdd qr} n1 spb {nb qr}}
     {p1 qs {vdd qr} n1 qs {vss nb}}
     {p15 clk {vdd clkb} n075 clk {vss clkb}}

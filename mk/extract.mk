@@ -18,3 +18,9 @@ $(EXTRACT_BUILD)/slice_magic.spice: build/layout/slice.gds layout/extract.tcl
 
 $(EXTRACT_BUILD)/slice_own.spice: $(EXTRACT_BUILD)/slice_magic.spice scripts/merge_units.py analog/slice.sp
 	$(PYTHON) scripts/merge_units.py $< $@
+
+.PHONY: couplings
+
+# couplings of clk and clkb into the two sides of the latch, from the merged netlist
+couplings: $(EXTRACT_BUILD)/slice_own.spice
+	$(PYTHON) scripts/net_report.py couplings $<

@@ -6,10 +6,10 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-crossings review-cal128 review-trim-split
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-crossings review-cal128 review-trim-split
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -102,6 +102,27 @@ review-r17: | $(REVIEW_OUT)
 review-r22: flow | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	logic/flow/power.sh $(RECORD)
+
+# junction totals of every net of make extract's netlist against signoff's flat extraction
+review-r25: extract | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	@echo '$$ $(SIGNOFF) extract $(SLICE_CONFIG) slice' $(RECORD)
+	$(SIGNOFF) extract $(SLICE_CONFIG) slice $(RECORD)
+	@echo '$$ $(PYTHON) scripts/net_report.py junctions build/layout/slice_own.spice --against build/extracted/slice.spice' $(RECORD)
+	$(PYTHON) scripts/net_report.py junctions build/layout/slice_own.spice --against build/extracted/slice.spice $(RECORD)
+
+# the latch clocks' couplings, and the threshold at trim value 36 (pattern 68) on the lowest tap at tt
+# and 27 C, drawn and schematic
+R26_DECIDE := $(SIGNOFF) sim $(CONFIG) slice_decide --corner tt --at pattern=68 --at temp=27
+
+review-r26: extract | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	@echo '$$ $(PYTHON) scripts/net_report.py couplings build/layout/slice_own.spice' $(RECORD)
+	$(PYTHON) scripts/net_report.py couplings build/layout/slice_own.spice $(RECORD)
+	@echo '$$ $(R26_DECIDE)' $(RECORD)
+	$(R26_DECIDE) $(RECORD)
+	@echo '$$ $(R26_DECIDE) --schematic' $(RECORD)
+	$(R26_DECIDE) --schematic $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)
