@@ -16,8 +16,10 @@ $(EXTRACT_BUILD)/slice_magic.spice: build/layout/slice.gds layout/extract.tcl
 	  || { tail -n 20 $(EXTRACT_BUILD)/extract.log >&2; exit 1; }
 	@test -s $@ || { echo "no netlist from magic, see $(EXTRACT_BUILD)/extract.log" >&2; exit 1; }
 
+# the simulated netlist: parallel units merged, dummies and zero capacitors dropped, couplings under
+# 0.1 fF grounded on both nets except those of the clocks and latch outputs into the latch and preamplifier
 $(EXTRACT_BUILD)/slice_own.spice: $(EXTRACT_BUILD)/slice_magic.spice scripts/merge_units.py analog/slice.sp
-	$(PYTHON) scripts/merge_units.py $< $@
+	$(PYTHON) scripts/merge_units.py --prune $< $@
 
 .PHONY: couplings
 

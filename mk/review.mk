@@ -6,10 +6,10 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-crossings review-cal128 review-trim-split
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-crossings review-cal128 review-trim-split
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -103,11 +103,16 @@ review-r22: flow | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	logic/flow/power.sh $(RECORD)
 
-# junction totals of every net of make extract's netlist against signoff's flat extraction
+# junction totals of every net against signoff's flat extraction: the merge alone, then the simulated
+# netlist, whose dummies leave only vdd and vss lighter
 review-r25: extract | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	@echo '$$ $(SIGNOFF) extract $(SLICE_CONFIG) slice' $(RECORD)
 	$(SIGNOFF) extract $(SLICE_CONFIG) slice $(RECORD)
+	@echo '$$ $(PYTHON) scripts/merge_units.py build/layout/slice_magic.spice build/layout/slice_merged.spice' $(RECORD)
+	$(PYTHON) scripts/merge_units.py build/layout/slice_magic.spice build/layout/slice_merged.spice $(RECORD)
+	@echo '$$ $(PYTHON) scripts/net_report.py junctions build/layout/slice_merged.spice --against build/extracted/slice.spice' $(RECORD)
+	$(PYTHON) scripts/net_report.py junctions build/layout/slice_merged.spice --against build/extracted/slice.spice $(RECORD)
 	@echo '$$ $(PYTHON) scripts/net_report.py junctions build/layout/slice_own.spice --against build/extracted/slice.spice' $(RECORD)
 	$(PYTHON) scripts/net_report.py junctions build/layout/slice_own.spice --against build/extracted/slice.spice $(RECORD)
 
@@ -123,6 +128,16 @@ review-r26: extract | $(REVIEW_OUT)
 	$(R26_DECIDE) $(RECORD)
 	@echo '$$ $(R26_DECIDE) --schematic' $(RECORD)
 	$(R26_DECIDE) --schematic $(RECORD)
+
+# counts of make extract's netlist with every capacitor kept and pruned, per slice
+review-prune: extract | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	@echo '$$ $(PYTHON) scripts/merge_units.py build/layout/slice_magic.spice build/layout/slice_merged.spice' $(RECORD)
+	$(PYTHON) scripts/merge_units.py build/layout/slice_magic.spice build/layout/slice_merged.spice $(RECORD)
+	@echo '$$ $(PYTHON) scripts/merge_units.py --prune build/layout/slice_magic.spice build/layout/slice_pruned.spice' $(RECORD)
+	$(PYTHON) scripts/merge_units.py --prune build/layout/slice_magic.spice build/layout/slice_pruned.spice $(RECORD)
+	@echo '$$ $(PYTHON) scripts/net_report.py couplings build/layout/slice_pruned.spice' $(RECORD)
+	$(PYTHON) scripts/net_report.py couplings build/layout/slice_pruned.spice $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the parallel units of Magic's flat extraction into instances with m and mult."""
+"""Merge the parallel units of Magic's flat extraction into instances with m and mult, and with
+--prune drop dummies and zero capacitors and move small couplings to ground."""
 
 import argparse
 import re
@@ -12,6 +13,13 @@ SIZES = ("w", "l")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
+SUPPLIES = ("vdd", "vss")
+GROUND = "vss"
+SMALL_COUPLING = 0.1e-15
+# couplings of these nets to a latch or preamplifier net stay as drawn, since a one-sided share of
+# them is offset
+CLOCK_NETS = ("clk", "xlatch_clkb", "q", "xlatch_qs", "xlatch_qr")
+KEPT_BLOCKS = ("latch", "preamp")
 SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -56,6 +64,30 @@ def schematic_ports(path, cell):
     raise NetlistError(f"{path}: no subcircuit {cell}")
 
 
+def block_nets(path, cell, blocks):
+    """Nets of the instances of blocks in cell: their own, by prefix, and those on their ports."""
+    nets = set()
+    prefixes = []
+    inside = False
+    for number, line in joined_lines(path):
+        fields = line.split("$", 1)[0].split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            if nodes and nodes[-1] in blocks:
+                nets.update(node for node in nodes[:-1] if node not in SUPPLIES)
+                prefixes.append(head + "_")
+    if not prefixes:
+        raise NetlistError(f"{path}: no instance of {' or '.join(blocks)} in {cell}")
+    return nets, tuple(prefixes)
+
+
 class Device:
     def __init__(self, number, fields):
         self.number = number
@@ -98,6 +130,9 @@ class Device:
                               if key not in SIZES + JUNCTIONS))
         sizes = tuple(f"{spice_value(self.parameters[key], self.name):.6g}" for key in SIZES)
         return (self.model.lower(), sizes, gate, bulk, frozenset((drain, source)), others)
+
+    def dummy(self):
+        return self.mos and len({node.lower() for node in self.nodes}) == 1
 
     def rename(self, names):
         self.nodes = [names.get(node.lower(), node) for node in self.nodes]
@@ -176,7 +211,35 @@ def read_extraction(path):
     return subcircuit, entries
 
 
-def merge(extraction, schematic, cell, output):
+def pruned_capacitors(capacitors, kept_nets, kept_prefixes):
+    """Zero capacitors dropped, and small couplings moved to ground on both of their nets."""
+    def kept(first, second):
+        in_block = second in kept_nets or second.startswith(kept_prefixes)
+        return first in CLOCK_NETS and in_block
+
+    found = []
+    grounded = {}
+    moved = 0
+    for name, first, second, value, text in capacitors:
+        low = (first.lower(), second.lower())
+        if value == 0:
+            continue
+        if GROUND in low:
+            net = first if low[1] == GROUND else second
+            grounded[net] = grounded.get(net, 0.0) + value
+            continue
+        if value < SMALL_COUPLING and not kept(*low) and not kept(*reversed(low)):
+            for net in (first, second):
+                grounded[net] = grounded.get(net, 0.0) + value
+            moved += 1
+            continue
+        found.append((name, first, second, value, text))
+    for index, (net, value) in enumerate(grounded.items()):
+        found.append((f"Cground{index}", net, GROUND, value, f"{value * 1e15:.6g}f"))
+    return found, moved
+
+
+def merge(extraction, schematic, cell, output, prune=False):
     (name, extracted_ports), entries = read_extraction(extraction)
     ports = schematic_ports(schematic, cell)
 
@@ -190,14 +253,23 @@ def merge(extraction, schematic, cell, output):
     if extra:
         raise NetlistError(f"{extraction}: subcircuit {name} has port(s) not in {cell}: {' '.join(extra)}")
 
+    summary = dict.fromkeys(("devices_in", "dummies_removed", "instances_out", "capacitors_in",
+                             "grounded_couplings"), 0)
     groups = {}
     order = []
+    capacitors = []
     for entry in entries:
-        if entry[0] != "device":
-            order.append(entry)
+        if entry[0] == "capacitor":
+            fields = entry[1]
+            nodes = [spelled.get(node.lower(), node) for node in fields[1:3]]
+            capacitors.append((fields[0], *nodes, entry[2], fields[3]))
             continue
         device = entry[1]
         device.rename(spelled)
+        summary["devices_in"] += 1
+        if prune and device.dummy():
+            summary["dummies_removed"] += 1
+            continue
         key = device.group_key()
         if key is None:
             order.append(entry)
@@ -206,34 +278,34 @@ def merge(extraction, schematic, cell, output):
         else:
             groups[key] = [device]
             order.append(("group", groups[key]))
+    if summary["devices_in"] == 0:
+        raise NetlistError(f"{extraction}: subcircuit {name} holds no device")
 
-    lines = [f"* {cell}: {extraction.name} with parallel units merged",
-             f".subckt {cell} {' '.join(ports)}"]
-    devices_in = instances_out = capacitors = 0
-    total = 0.0
+    summary["capacitors_in"] = len(capacitors)
+    summary["capacitance_in_ff"] = sum(capacitor[3] for capacitor in capacitors) * 1e15
+    if prune:
+        kept_nets, kept_prefixes = block_nets(schematic, cell, KEPT_BLOCKS)
+        capacitors, summary["grounded_couplings"] = pruned_capacitors(capacitors, kept_nets, kept_prefixes)
+
+    title = "parallel units merged, dummies and zero capacitors dropped, couplings under 0.1 fF grounded" \
+        if prune else "parallel units merged"
+    lines = [f"* {cell}: {extraction.name} with {title}", f".subckt {cell} {' '.join(ports)}"]
     for entry in order:
         if entry[0] == "group":
             group = entry[1]
-            devices_in += len(group)
-            instances_out += 1
             lines.append(device_line(group[0]) if len(group) == 1 else merged_line(group))
-        elif entry[0] == "device":
-            devices_in += 1
-            instances_out += 1
-            lines.append(device_line(entry[1]))
         else:
-            fields = entry[1]
-            capacitors += 1
-            total += entry[2]
-            nodes = [spelled.get(node.lower(), node) for node in fields[1:3]]
-            lines.append(" ".join([fields[0], *nodes, fields[3]]))
+            lines.append(device_line(entry[1]))
+    summary["instances_out"] = len(order)
+    for capacitor_name, first, second, _, text in capacitors:
+        lines.append(f"{capacitor_name} {first} {second} {text}")
     lines.append(f".ends {cell}")
 
-    if devices_in == 0:
-        raise NetlistError(f"{extraction}: subcircuit {name} holds no device")
+    summary["capacitors"] = len(capacitors)
+    summary["capacitance_ff"] = sum(capacitor[3] for capacitor in capacitors) * 1e15
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
-    return devices_in, instances_out, capacitors, total * 1e15
+    return summary
 
 
 def main():
@@ -242,21 +314,26 @@ def main():
     parser.add_argument("output", type=Path, help="merged netlist to write")
     parser.add_argument("--schematic", type=Path, default=ROOT / "analog" / "slice.sp")
     parser.add_argument("--cell", default="slice")
+    parser.add_argument("--prune", action="store_true",
+                        help="drop dummies and zero capacitors, and ground couplings under 0.1 fF")
     arguments = parser.parse_args()
 
     # a failed run leaves no older netlist behind that could pass for this one
     arguments.output.unlink(missing_ok=True)
     try:
-        devices_in, instances_out, capacitors, total_ff = merge(
-            arguments.extraction, arguments.schematic, arguments.cell, arguments.output)
+        summary = merge(arguments.extraction, arguments.schematic, arguments.cell, arguments.output,
+                        arguments.prune)
     except NetlistError as error:
         print(f"merge_units: {error}", file=sys.stderr)
         return 1
 
-    print(f"devices_in = {devices_in}")
-    print(f"instances_out = {instances_out}")
-    print(f"capacitors = {capacitors}")
-    print(f"capacitance_ff = {total_ff:.4f}")
+    shown = ["devices_in", "instances_out", "capacitors", "capacitance_ff"]
+    if arguments.prune:
+        shown = ["devices_in", "dummies_removed", "instances_out", "capacitors_in", "capacitors",
+                 "grounded_couplings", "capacitance_in_ff", "capacitance_ff"]
+    for key in shown:
+        value = summary[key]
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0
 
 

@@ -149,3 +149,86 @@ def test_symmetric_nets_stay_symmetric(tmp_path):
     assert totals["xpre_sp", "p"] == pytest.approx(totals["xpre_sn", "p"])
     assert totals["outp", "n"] == pytest.approx(totals["outn", "n"])
     assert totals["outp", "p"] == pytest.approx((0.522, 5.34))
+
+
+def pruned(tmp_path, case="prune.spice", *options):
+    output = tmp_path / "own.spice"
+    result = run(case, output, "--prune", *options)
+    assert result.returncode == 0, result.stderr
+    summary = dict(line.split(" = ") for line in result.stdout.splitlines())
+    capacitors = {}
+    for line in output.read_text().splitlines():
+        if line[:1] in ("C", "c"):
+            name, first, second, value = line.split()
+            capacitors[name] = (first, second, float(value.rstrip("f")) if value != "0" else 0.0)
+    return summary, capacitors
+
+
+def grounded(capacitors, net):
+    return sum(value for first, second, value in capacitors.values()
+               if {first, second} == {net, "vss"})
+
+
+def test_prune_dummies_leave(tmp_path):
+    summary, _ = pruned(tmp_path)
+    assert summary["devices_in"] == "3"
+    assert summary["dummies_removed"] == "2"
+    assert summary["instances_out"] == "1"
+
+
+def test_prune_small_coupling_moves_to_ground_on_both_nets(tmp_path):
+    _, capacitors = pruned(tmp_path)
+    assert "C0" not in capacitors and "C8" not in capacitors and "C6" not in capacitors
+    # tb3 keeps its own 0.5 fF to ground and gains 0.09 fF from t3 and 0.04 fF from clk
+    assert grounded(capacitors, "tb3") == pytest.approx(0.63)
+    assert grounded(capacitors, "t3") == pytest.approx(0.09)
+    assert grounded(capacitors, "clk") == pytest.approx(0.04)
+    assert grounded(capacitors, "xlatch_on") == pytest.approx(0.03)
+    assert grounded(capacitors, "xbankp_s6") == pytest.approx(0.03)
+
+
+def test_prune_keeps_clock_couplings_into_the_latch(tmp_path):
+    _, capacitors = pruned(tmp_path)
+    assert capacitors["C1"] == ("xlatch_clkb", "xlatch_op", 0.09)
+    assert capacitors["C5"] == ("xlatch_op", "clk", 0.05)
+    assert capacitors["C7"] == ("q", "xlatch_qs", 0.01)
+    assert capacitors["C4"] == ("tb3", "xbankp_s6", 0.2)
+
+
+def test_prune_drops_zero_capacitors(tmp_path):
+    summary, capacitors = pruned(tmp_path)
+    assert "C2" not in capacitors
+    assert summary["capacitors_in"] == "9"
+    assert summary["capacitors"] == "9"
+    assert summary["grounded_couplings"] == "3"
+    assert float(summary["capacitance_in_ff"]) == pytest.approx(1.01)
+    assert float(summary["capacitance_ff"]) == pytest.approx(1.17)
+
+
+def net_capacitance(path):
+    totals = {}
+    for line in path.read_text().splitlines():
+        if line[:1] in ("C", "c"):
+            _, first, second, value = line.lower().split("$")[0].split()
+            farads = float(value.rstrip("f")) if value != "0" else 0.0
+            for net in {first, second} - {"vss"}:
+                totals[net] = totals.get(net, 0.0) + farads
+    return totals
+
+
+@pytest.mark.parametrize("case", ["prune.spice", "four_units.spice", "symmetric.spice"])
+def test_prune_keeps_every_net_total(tmp_path, case):
+    pruned(tmp_path, case)
+    before = net_capacitance(CASES / case)
+    after = net_capacitance(tmp_path / "own.spice")
+    assert set(after) == {net for net, value in before.items() if value > 0}
+    for net, value in after.items():
+        assert value == pytest.approx(before[net]), net
+
+
+def test_prune_without_the_latch_or_preamplifier_fails(tmp_path):
+    output = tmp_path / "own.spice"
+    result = run("prune.spice", output, "--prune", "--schematic", str(CASES / "no_blocks.sp"))
+    assert result.returncode != 0
+    assert "no instance of latch or preamp" in result.stderr
+    assert not output.exists()

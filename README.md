@@ -16,9 +16,9 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending only.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d up to c793916 change documents, review records, a plotting script and signoff/pending only. Later commits extract the slice flat, redraw the latch's clock tracks and prune the extracted netlist, and the tables have not been rerun since.
 
-Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
+Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -112,7 +112,8 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 |---|---|
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
 | `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
-| `make extract` | Extracts the drawn slice with Magic and merges its parallel units into build/layout/slice_own.spice |
+| `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
+| `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
 | `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
