@@ -12,6 +12,9 @@ file delete {*}[glob -nocomplain *.mag]
 set mirror {}
 set quiet {}
 
+# a mirrored pair that crosses the axis and a net drawn between its two tracks, west net first
+set centred {}
+
 # grid and metal
 
 proc grid {value} {
@@ -245,7 +248,7 @@ proc terminals {rowname liney} {
 # track slots of a channel: nets of the row above first, shared nets next, nets of the row below
 # last, so that stubs from above and from below never cross on different nets
 proc channel_slots {upper lower} {
-    global mirror quiet
+    global mirror quiet centred
     set above {}
     set below {}
     array set xs {}
@@ -283,6 +286,17 @@ proc channel_slots {upper lower} {
         } elseif {$index % 2 == 0} {
             lappend slots [lrange $merged $index [expr {$index + 1}]]
         }
+    }
+
+    # a pair on tracks of its own takes its centre net between them, where the first of the three was
+    foreach triple $centred {
+        set places [lmap net $triple {lsearch -exact $slots [list $net]}]
+        if {-1 in $places} {continue}
+        set first [tcl::mathfunc::min {*}$places]
+        foreach place [lsort -integer -decreasing $places] {
+            set slots [lreplace $slots $place $place]
+        }
+        set slots [linsert $slots $first {*}[lmap net $triple {list $net}]]
     }
 
     # only a quiet net alone on its track is spaced, never a track shared by a mirrored pair
@@ -523,7 +537,10 @@ proc row_bottom {name} {
 }
 
 # labels, on the metal3 column of a net or else on its first track
-proc net_label {net} {
+proc net_label {net {text ""}} {
+    if {$text eq ""} {
+        set text $net
+    }
     global rows row track vias column
     set name [lindex $rows [lsearch -exact [lmap r $rows {expr {$net in $row($r,channel)}}] 1]]
     if {$name eq ""} {
@@ -534,12 +551,12 @@ proc net_label {net} {
         set x $column($net)
         box values [grid [expr {$x - 0.17}]]um [grid [expr {$y - 0.15}]]um \
             [grid [expr {$x + 0.17}]]um [grid [expr {$y + 0.15}]]um
-        label $net c metal3
+        label $text c metal3
     } else {
         set x [lindex $vias($name,$net) 0]
         box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
             [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-        label $net c metal2
+        label $text c metal2
     }
 }
 
@@ -555,7 +572,8 @@ proc label_ports {ports} {
 # The top cell is written in the work folder and its GDS moved up into build/layout, because a save
 # under a path would rename the cell to that path. Drawn rows in a cell of their own are flattened
 # into the top cell, whose .mag then moves up too. A top cell drawn in place keeps its device cells
-# as subcells, so its .mag stays beside them. Nets in probes get labels without being ports.
+# as subcells, so its .mag stays beside them. Nets in probes get labels without being ports, each a
+# net or a net and the text of its label.
 proc write_top {top drawn ports summary {probes {}}} {
     if {$drawn ne $top} {
         load $drawn
@@ -563,8 +581,8 @@ proc write_top {top drawn ports summary {probes {}}} {
     }
     load $top
     label_ports $ports
-    foreach net $probes {
-        net_label $net
+    foreach probe $probes {
+        net_label {*}$probe
     }
     select top cell
     set saved_units [units]
