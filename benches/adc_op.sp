@@ -1,4 +1,4 @@
-adc_op: whole top's operating point in calibration and in conversion, every tap and the vin pin current
+adc_op: whole top's operating point in conversion and in calibration over vin, every tap and the vin pin current
 
 .param vin_level=0.9 cal_level=0
 
@@ -130,53 +130,77 @@ rt104 t104 trim_high 50
 .csparam vddc = {vdd}
 
 .control
-let tap_conversion = vector(15)
+let window = vector(15)
 let worst_shift = 0
+let cases_failed = 0
 
-* conversion, vin mid-window
+* the cases after the reference: conversion below, at the ends of and above the window, then
+* calibration with vin at 0 V and at vdd
+compose vin_levels values 0 0.8 1.0 0 0 0
+compose cal_levels values 0 0 0 0 1 1
+let vin_levels[3] = vddc
+let vin_levels[5] = vddc
+let cal_levels = cal_levels * vddc
+let case_index = 0
+
+* conversion with vin mid-window gives every tap its reference value
 op
 let k = 1
 while k le 15
   let index = k - 1
-  let const.tap_conversion[$&index] = v(adc_tap{$&k})
+  let const.window[$&index] = v(adc_tap{$&k})
   let k = k + 1
 end
-let vin_ua = 1e6 * (v(vin_src) - v(vin)) / 50
-let refn_ua = 1e6 * (v(refn) - v(refn_src)) / 50
-echo "conversion_vin_ua = $&vin_ua"
-echo "conversion_refn_ua = $&refn_ua"
+let conversion_vin_ua = 1e6 * (v(vin_src) - v(vin)) / 50
+let conversion_refn_ua = 1e6 * (v(refn) - v(refn_src)) / 50
+echo "conversion_vin_ua = $&conversion_vin_ua"
+echo "conversion_refn_ua = $&conversion_refn_ua"
 
-* calibration with vin at 0 V and at vdd
-alterparam cal_level = $&vddc
-foreach high 0 1
-  if $high eq 1
-    alterparam vin_level = $&vddc
-    set level = vinvdd
-  else
-    alterparam vin_level = 0
-    set level = vin0
-  end
+foreach case conv_0v conv_0v8 conv_1v0 conv_vdd cal_0v cal_vdd
+  let level = const.vin_levels[$&const.case_index]
+  let state = const.cal_levels[$&const.case_index]
+  set vin_text = "$&level"
+  set cal_text = "$&state"
+  alterparam vin_level = $vin_text
+  alterparam cal_level = $cal_text
   reset
   op
   let vin_ua = 1e6 * (v(vin_src) - v(vin)) / 50
+  let refp_ua = 1e6 * (v(refp_src) - v(refp)) / 50
   let refn_ua = 1e6 * (v(refn) - v(refn_src)) / 50
-  echo "cal_vin_ua_$level = $&vin_ua"
-  echo "cal_refn_ua_$level = $&refn_ua"
+  echo "{$case}_vin_ua = $&vin_ua"
+  echo "{$case}_refp_ua = $&refp_ua"
+  echo "{$case}_refn_ua = $&refn_ua"
+  let case_shift = 0
   let k = 1
   while k le 15
     let index = k - 1
     let here = v(adc_tap{$&k})
-    let there = const.tap_conversion[$&index]
+    let there = const.window[$&index]
     let shift = 1000 * (here - there)
-    echo "tap$&k: conversion $&there V, calibration $level $&here V, shift $&shift mV"
-    if abs(shift) gt const.worst_shift
-      let const.worst_shift = abs(shift)
+    echo "tap $case $&k: window $&there V, here $&here V, shift $&shift mV"
+    if abs(shift) gt case_shift
+      let case_shift = abs(shift)
     end
     let k = k + 1
   end
+  echo "{$case}_shift_mv = $&case_shift"
+  * against the 2 mV aim
+  if case_shift gt 2
+    echo "case $case: vin $vin_text V, cal $cal_text V, worst tap shift $&case_shift mV, fail"
+    let const.cases_failed = const.cases_failed + 1
+  else
+    echo "case $case: vin $vin_text V, cal $cal_text V, worst tap shift $&case_shift mV, pass"
+  end
+  if case_shift gt const.worst_shift
+    let const.worst_shift = case_shift
+  end
+  let const.case_index = const.case_index + 1
 end
 let tap_shift_mv = const.worst_shift
+let cases_failed = const.cases_failed
 echo "tap_shift_mv = $&tap_shift_mv"
+echo "cases_failed = $&cases_failed"
 
 .include $ROOT/benches/cpu_time.inc
 .endc

@@ -6,10 +6,10 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r32 review-crossings review-cal128 review-trim-split
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r32 review-crossings review-cal128 review-trim-split
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -102,6 +102,20 @@ review-r17: | $(REVIEW_OUT)
 review-r22: flow | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	logic/flow/power.sh $(RECORD)
+
+# the whole top over vin in conversion and in calibration, then vin's return into the window after
+# calibration; signoff prints the figures only, so each case's taps and the codes come from the run logs
+R32_CORNERS := tt slow fast slow_lowres fast_hot_low fast_highres
+R32_RUNS ?= build/review-r32
+
+review-r32: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in $(R32_CORNERS); do \
+	  $(REVIEW_SIM) adc_op --corner $$corner --out $(R32_RUNS)/$$corner \
+	  && grep -E '^(tap|case) ' $(R32_RUNS)/$$corner/spec/adc_op/$$corner/run.log || exit 1; \
+	done $(RECORD)
+	$(REVIEW_SIM) adc_vin_return --corner tt --out $(R32_RUNS)/vin_return $(RECORD)
+	grep -E '^(codes from|step at|v\(adc_tap)' $(R32_RUNS)/vin_return/spec/adc_vin_return/tt/run.log $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)
