@@ -33,24 +33,30 @@ set switch(1) [device_cell pfet_01v8 1.68 0.15 1]
 set switch(0) $pullup
 set switch(fixed) [device_cell pfet_01v8 3.36 0.15 13]
 
-# input switches, thick-oxide natives with the midpoint pull-ups beside them
+# input switches, thick-oxide natives mirrored about the axis with the midpoint pull-ups outside them
+# The positive input's t-switches from vin and from tap lie west, and the negative input's copies in their
+# calibration states lie east, so that inp and inn see the same devices and wiring.
 
 row head
 row switches_in
 pack switches_in 0.6 [list \
     [list $native calb {vin mid}] \
     [list $native calb {mid inp}] \
-    [list $native cal {inp tap}] \
-    [list $native vdd {tapn inn}] \
+    [list $native cal {inp tmid}] \
+    [list $native cal {tmid tap}] \
+    [list $native vdd {tapn dtmid}] \
+    [list $native vdd {dtmid inn}] \
     [list $native vss {inn dmid}] \
     [list $native vss {dmid tapn}]]
-set native_left [expr {[lindex $row(switches_in,items) 0 2] - [width $native] / 2.0}]
 set native_right [expr {[lindex $row(switches_in,items) end 2] + [width $native] / 2.0}]
 set pullup_x [expr {$native_right + 2.6}]
-item switches_in $pullup $pullup_x calb {mid vdd}
+item switches_in $pullup [expr {-$pullup_x - 1.6}] calb {vdd mid}
+item switches_in $pullup -$pullup_x cal {vdd tmid}
+item switches_in $pullup $pullup_x vdd {dtmid vdd}
 item switches_in $pullup [expr {$pullup_x + 1.6}] vss {dmid vdd}
 row switches_in_taps gap 1.6
-tap switches_in_taps mvp [expr {$native_left - 0.3}] [expr {$native_right + 0.3}] vss
+tap switches_in_taps n [expr {-$pullup_x - 2.2}] [expr {-$pullup_x + 0.6}] vdd
+tap switches_in_taps mvp [expr {-$native_right - 0.3}] [expr {$native_right + 0.3}] vss
 tap switches_in_taps n [expr {$pullup_x - 0.6}] [expr {$pullup_x + 2.2}] vdd
 
 # preamplifier input pair, ABBA with a dummy at each end, and its tail
@@ -269,10 +275,16 @@ set columns [draw_columns 0.7 $array_half \
         vdd -9.1 vss 9.1}]
 draw_tracks
 
+# the tap-side midpoints of the input switches, labelled so that the extracted netlist reads by name
+net_label tmid
+net_label dtmid
+
 # wells
 
-rect nwell [expr {$pullup_x - 1.0}] [expr {[row_top switches_in] + 0.4}] \
-    [expr {$pullup_x + 2.6}] [expr {[row_bottom switches_in_taps] - 0.4}]
+foreach side {-1 1} {
+    rect nwell [expr {$side * ($pullup_x - 1.0)}] [expr {[row_top switches_in] + 0.4}] \
+        [expr {$side * ($pullup_x + 2.6)}] [expr {[row_bottom switches_in_taps] - 0.4}]
+}
 rect nwell [expr {-$array_half - 0.5}] [expr {[row_top array_taps_0] + 0.4}] \
     [expr {$array_half + 0.5}] [expr {[row_bottom inverter_taps_p] - 0.4}]
 rect nwell -11.6 [expr {([row_bottom latch_n] + [row_top latch_p]) / 2.0}] \
