@@ -165,3 +165,8 @@ The build that met every transistor row on the schematic was read against the sp
      - margin
      - report_power on the routed logic with its parasitics and the activity of the power testbench (calibration, then 512 conversions), and a clock gate (sky130_fd_sc_hd__dlclkp_1) that stops the 181 search registers after cal_done.
      - ``review-r22``: in conversion 0.30, 0.26 and 0.36 mA at tt, slow and fast (0.54, 0.41 and 0.69 mW), 1.06 mA at tt before the gate; with the analog 1.68 mA at tt the sum is 1.98 mA against 2.5 mA. During the 0.285 us of calibration the logic draws 1.27 mA at tt. The flow still meets setup and hold with the gate (README).
+   * - R32
+     - In conversion the single native from each tap to inp has its gate at 0 V, and with vin near 0 V it conducts. With vin at 0 V after calibration the vin pin draws 0.30 mA out of the ladder at tt and the middle tap sags by 47 mV, so the reference pins carry the disturbance.
+     - medium
+     - The tap side is a T-switch like the vin side, with two natives in series gated by cal and their midpoint (tmid) pulled to VDD by a pfet_01v8 0.84/0.15 um while cal is low. The negative input carries the same devices in their calibration states, and both are drawn in the slice's input switch rows (doc/notes/calibration-ladder-load.md).
+     - ``review-r32`` (adc_op over vin at tt, slow, fast and the crossings slow_lowres, fast_hot_low and fast_highres, and adc_vin_return at tt): every tap within 0.09 mV of its in-window value in conversion with vin at 0 V, 0.8 V, 1.0 V and VDD and in calibration with vin at 0 V and VDD, every case within the 2 mV aim. With vin at 0 V in conversion the vin pin sources 0.44, 0.18 and 0.72 mA from VDD at tt, slow and fast (datasheet). After calibration, vin held at 0 V and then stepped to the middle of code 3 and of code 12 gives the step's code from the first edge after each step, with no code fault, before and after the fix; the taps sagged by up to 47.0 mV while vin was at 0 V before it and stay within 0.001 mV after it.

@@ -104,7 +104,7 @@ review-r22: flow | $(REVIEW_OUT)
 	logic/flow/power.sh $(RECORD)
 
 # the whole top over vin in conversion and in calibration, then vin's return into the window after
-# calibration; signoff prints the figures only, so each case's taps and the codes come from the run logs
+# calibration; signoff prints the figures only, so each case's taps and the codes come from the logs
 R32_CORNERS := tt slow fast slow_lowres fast_hot_low fast_highres
 R32_RUNS ?= build/review-r32
 
@@ -115,7 +115,7 @@ review-r32: logic | $(REVIEW_OUT)
 	  && grep -E '^(tap|case) ' $(R32_RUNS)/$$corner/spec/adc_op/$$corner/run.log || exit 1; \
 	done $(RECORD)
 	$(REVIEW_SIM) adc_vin_return --corner tt --out $(R32_RUNS)/vin_return $(RECORD)
-	grep -E '^(codes from|step at|v\(adc_tap)' $(R32_RUNS)/vin_return/spec/adc_vin_return/tt/run.log $(RECORD)
+	grep -E '^(codes from|step at|v\(adc_tap)' $(R32_RUNS)/vin_return/spec/adc_vin_return/tt/post.log $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)

@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending only.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending, and then the tap side of the slice's input switches, in its schematic and its layout (datasheet, "Input switches"), which that run did not simulate.
 
 Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
 
@@ -94,7 +94,7 @@ The CI run took 115 minutes, against the 30 minute aim: the twelve adc_ramp runs
 | preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, fixed loads of 53 pfet units of 0.6/0.21 um, each group of units one instance with m and mult |
 | trim_bank | analog/trim_bank.sp | Counts of the load unit, 32, 16, 8, 8, 4, 2 and 1, each behind its own switch |
 | latch | analog/latch.sp | StrongARM evaluated from the supply, pfet_01v8_lvt inputs 10/0.5 um, local clock inverter, NAND SR latch and output inverter |
-| slice | analog/slice.sp | nfet_03v3_nvt T-switch input with its midpoint pulled to VDD during calibration, preamp, code and complement banks, half-step unit, latch |
+| slice | analog/slice.sp | nfet_03v3_nvt T-switches from vin and from the tap, the midpoint of the open one pulled to VDD, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
 | model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
@@ -117,6 +117,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 | `make review-r22` | The routed logic's power at tt, slow and fast with the switching activity of a calibration and a conversion |
+| `make review-r32` | The whole top's operating point over vin in conversion and in calibration at tt, slow, fast and three crossings, with every tap, and the vin return run at tt |
 | `make model-params` | The model bench at tt, slow and fast, its parameter files in model/params and their table in the datasheet |
 | `make model-histogram model-spectrum model-residual` | Records too long for CI, on the model: a 65,536-sample code histogram, a 65,536-point spectrum, and the residual offset over 1,000 converters a corner (doc/review) |
 
@@ -133,7 +134,8 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | slice_noise | deck, slice with the bias block | input_noise_uv, an estimate from .noise |
 | slice_trim | deck (review) | threshold at every trim value from 0 to 71 |
 | slice_msb_step | deck (review) | the trim steps across the first three decisions of the search and one small step, under mismatch |
-| adc_op | deck (review) | every tap and the vin pin current of the whole top in conversion and in calibration with vin at 0 V and at VDD |
+| adc_op | deck (review) | every tap and the vin pin current of the whole top in conversion with vin at 0 V, 0.8 V, 1.0 V and VDD and in calibration with vin at 0 V and VDD, each case against the 2 mV aim for the taps |
+| adc_vin_return | deck (review), post script meas/adc_vin_return.py | code_faults from the first edge after vin steps from 0 V, where it stays after calibration, to the middle of code 3 and then of code 12; vin_low_ua, tap_sag_mv, tap_return_mv, cpu_s |
 | vin_step | deck (review) | a full-window vin step, settled error at the next rising edge |
 | trim_settle | deck (review) | the largest trim exchange, settled error before the next decision |
 | adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 %, on a staircase of 2.5 mV steps (the row counts code faults) |

@@ -43,15 +43,26 @@ cal rises at the third clock edge after release and switches every slice's posit
 
 A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim moves a slice's threshold from +47.0 mV at value 0 to -38.7 mV at value 71 at tt, +41.6 to -33.3 mV at slow and +55.1 to -46.1 mV at fast (model bench on the extracted slice, thresholds the latch decides, which carry the latch's systematic offset of about +4.8 mV). The raw offset from the kit's mismatch of the preamplifier is 2.9 to 3.0 mV sigma (the same runs, 32 draws).
 
-While cal is high the midpoint of each slice's vin T-switch is pulled to VDD, so the taps carry no current into the vin path and sit at their conversion voltages. vin may sit anywhere from 0 V to VDD meanwhile. With vin below the window the vin-side native devices conduct from VDD into the vin pin, and the pin then sources the current below (benches/adc_op.sp on the schematic, `make review-r16`, vin at 0 V through 50 ohm). With vin at VDD, and in conversion, the pin current is under 1 uA.
-
-| Corner | vin pin current in calibration, vin at 0 V |
-|---|---|
-| tt | 0.62 mA |
-| slow (ss, 1.62 V, -40 C) | 0.24 mA |
-| fast (ff, 1.98 V, 125 C) | 1.08 mA |
-
 trim_load with rst_n low loads trim_in at reset release in place of the search, for example codes read back at one temperature. The agreement bench uses it to load the same codes into the transistors and the model.
+
+### Input switches
+
+Each slice's positive input reaches vin and its own tap through two T-switches of nfet_03v3_nvt 2/0.5 um devices, one from vin, closed in conversion, and one from the tap, closed while cal is high. Each T-switch is two natives in series, and the midpoint of the open one is pulled to VDD by a pfet_01v8 0.84/0.15 um. A native device still conducts at a Vgs of 0 V, so with vin low the native next to the vin pin leaks, but it leaks from VDD, while the native on the far side of the pulled midpoint sees about -0.9 V and is off. The taps therefore carry no current into the vin path in either state, and vin may sit anywhere from 0 V to VDD. The negative input carries the same six devices in their calibration states, so both inputs see the same devices.
+
+The whole top's operating point (benches/adc_op.sp on the schematic, `make review-r32`, record in doc/review/review-r32.txt, vin and the references through 50 ohm) was taken in conversion with vin at 0 V, 0.8 V, 1.0 V and VDD and in calibration with vin at 0 V and VDD, at tt, slow, fast and the crossings slow_lowres, fast_hot_low and fast_highres. In every case every tap stays within 0.09 mV of its value in conversion with vin at 0.9 V, against an aim of 2 mV. The largest shift is in calibration at fast_highres, where the leakage of the off devices at 125 C puts about 1 uA from VDD into the ladder. At tt and slow every tap stays within 0.1 uV.
+
+With vin below the window the vin pin sources the current below from VDD. In conversion with vin in the window, and with vin at VDD in either state, the pin current is under 1 uA.
+
+| Corner | Conversion, vin at 0 V | Calibration, vin at 0 V |
+|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.44 mA | 0.62 mA |
+| slow (ss, 1.62 V, -40 C) | 0.18 mA | 0.24 mA |
+| fast (ff, 1.98 V, 125 C) | 0.72 mA | 1.08 mA |
+| slow_lowres (ss, 1.62 V, -40 C, resistors and capacitors low) | 0.18 mA | 0.24 mA |
+| fast_hot_low (ff, 1.62 V, 125 C, resistors and capacitors low) | 0.62 mA | 0.95 mA |
+| fast_highres (ff, 1.98 V, 125 C, resistors and capacitors high) | 0.72 mA | 1.08 mA |
+
+After calibration with vin at 0 V, the first codes after vin returns into the window are right. The adc_vin_return run at tt on the schematic holds vin at 0 V until 25 ns after cal_done, then steps it at a falling edge to the middle of code 3 and, four cycles later, to the middle of code 12. Every code from the first rising edge after each step is the step's code, taps 1, 8 and 15 stay within 0.001 mV of their in-window values while vin is at 0 V, and at the first rising edge after the step they are within 0.007 mV. These runs simulated the slice's schematic, not the extracted slice.
 
 ## Power-up
 
