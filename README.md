@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending, and then the tap side of the slice's input switches, in its schematic and its layout (datasheet, "Input switches"), which that run did not simulate.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 4ca1e0d with an empty HOME (6914 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (4.04 ns at slow, 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.12 to 21.78 dB), and the missing MSB unit on lvs of the drawn slice. The commits after 4ca1e0d change documents, review records, a plotting script and signoff/pending, and then the tap side of the slice's input switches, in its schematic and its layout (datasheet, "Input switches"), which that run did not simulate. One adc_ramp run at tt on the extracted slice with that change (`signoff sim signoff/adc.toml adc_ramp --corner tt --samples 0`) gave 0 code faults, 0.1024 LSB of DNL, 0.285 us of calibration and 1.6796 mA, as in the CI run, in 1198 s of CPU.
 
 Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, which merges the identical parallel units of Magic's extraction and keeps all its capacitors. The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
 
