@@ -6,11 +6,11 @@ CORNERS_ALL := tt slow fast slow_hot fast_hot_low slow_lowres fast_highres
 CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-crossings review-cal128 review-trim-split \
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
 	review-convergence-start review-convergence
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -139,6 +139,20 @@ review-prune: extract | $(REVIEW_OUT)
 	$(PYTHON) scripts/merge_units.py --prune build/layout/slice_magic.spice build/layout/slice_pruned.spice $(RECORD)
 	@echo '$$ $(PYTHON) scripts/net_report.py couplings build/layout/slice_pruned.spice' $(RECORD)
 	$(PYTHON) scripts/net_report.py couplings build/layout/slice_pruned.spice $(RECORD)
+
+# the whole top over vin in conversion and in calibration, then vin's return into the window after
+# calibration; signoff prints the figures only, so each case's taps and the codes come from the logs
+R32_CORNERS := tt slow fast slow_lowres fast_hot_low fast_highres
+R32_RUNS ?= build/review-r32
+
+review-r32: logic | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in $(R32_CORNERS); do \
+	  $(REVIEW_SIM) adc_op --corner $$corner --out $(R32_RUNS)/$$corner \
+	  && grep -E '^(tap|case) ' $(R32_RUNS)/$$corner/spec/adc_op/$$corner/run.log || exit 1; \
+	done $(RECORD)
+	$(REVIEW_SIM) adc_vin_return --corner tt --out $(R32_RUNS)/vin_return $(RECORD)
+	grep -E '^(codes from|step at|v\(adc_tap)' $(R32_RUNS)/vin_return/spec/adc_vin_return/tt/post.log $(RECORD)
 
 # each block's shortest bench at the crossings, the slice on its lowest and highest taps
 review-crossings: | $(REVIEW_OUT)
