@@ -22,11 +22,13 @@ rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 45n 0 45.1n {vdd})
 vload trim_load 0 0
 
-* vin at 0 V through calibration, then from 0.80 V up by 1.25 mV a cycle from 295 ns, stepping at falling edges
-vgate gate 0 pwl(0 0 295n 0 295.1n 1)
-vramp ramp 0 pwl(0 0 5n 0 5005n 500)
-vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = v(gate) * (0.80 + 1.25m * (v(ramp) - v(saw) - 29))
+* vin at 0 V through calibration, then from 0.805 V to 0.990 V by 1.25 mV a cycle from 295 ns, which
+* holds every transition with about ten steps to spare at either end
+* the staircase moves only while the clock falls, so its corners fall on the clock's own breakpoints
+vgate gate 0 pwl(0 0 294.95n 0 295.05n 1)
+vramp ramp 0 pwl(0 0 5.05n 0 5005.05n 500)
+vsaw saw 0 pulse(0 1 5.05n 9.9n 0.1n 0 10n)
+bvin vin_src 0 v = v(gate) * (0.805 + 1.25m * (v(ramp) - v(saw) - 29))
 rvin vin_src vin 50
 
 .include $ROOT/analog/adc.sp
@@ -40,7 +42,7 @@ rvin vin_src vin 50
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
 .include $ROOT/benches/adc_trim_save.inc
-tran 2.5n 1930n
+tran 2.5n 1810n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)

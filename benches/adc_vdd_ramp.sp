@@ -1,4 +1,4 @@
-adc_vdd_ramp: whole converter powers up on a 1 us VDD ramp, leaves reset 1 us after VDD reaches 90 %, calibrates with vin at 0 V, then converts a 2.5 mV staircase
+adc_vdd_ramp: whole converter powers up on a 1 us VDD ramp, leaves reset 1 us after VDD reaches 90 %, calibrates with vin at 0 V, then converts a 5 mV staircase
 
 * supply ramps from 0 to its level in 1 us, so it crosses 90 % at 0.9 us;
 * its charge is integrated for the average current
@@ -23,13 +23,13 @@ rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 1905n 0 1905.1n {vdd})
 vload trim_load 0 0
 
-* vin at 0 V through power-up and calibration, then from 0.80 V up by 2.5 mV a cycle
-* from 2155 ns (250 ns after release, as in adc_ramp), stepping at falling edges; the row counts
-* code faults only, so the staircase takes twice adc_ramp's step and half its cycles
-vgate gate 0 pwl(0 0 2155n 0 2155.1n 1)
-vramp ramp 0 pwl(0 0 5n 0 10005n 1000)
-vsaw saw 0 pulse(0 1 5n 9.9n 0.1n 0 10n)
-bvin vin_src 0 v = v(gate) * (0.80 + 2.5m * (v(ramp) - v(saw) - 215))
+* vin at 0 V through power-up and calibration, then from 0.80 V to 0.995 V by 5 mV a cycle from
+* 2155 ns (250 ns after release, as in adc_ramp); the row counts code faults only, so forty levels
+* that pass every code serve; the staircase moves only while the clock falls
+vgate gate 0 pwl(0 0 2154.95n 0 2155.05n 1)
+vramp ramp 0 pwl(0 0 5.05n 0 10005.05n 1000)
+vsaw saw 0 pulse(0 1 5.05n 9.9n 0.1n 0 10n)
+bvin vin_src 0 v = v(gate) * (0.80 + 5m * (v(ramp) - v(saw) - 215))
 rvin vin_src vin 50
 
 .include $ROOT/analog/adc.sp
@@ -45,7 +45,7 @@ rvin vin_src vin 50
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
 .include $ROOT/benches/adc_trim_save.inc
-tran 2.5n 2980n
+tran 2.5n 2580n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)

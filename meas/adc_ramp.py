@@ -181,14 +181,18 @@ def figures(table, params):
     lsb = (transitions[-1] - transitions[0]) / 14
     dnl = [(transitions[k + 1] - transitions[k]) / lsb - 1 for k in range(14)]
 
+    # conversion from cal_done to the end; calibration from reset release to cal_done, which holds the
+    # current that the input switches' midpoints take from vdd into a vin below the window
     charge = table["v(qsupply)"]
     supply = (charge[-1] - value_at(times, charge, done)) / (times[-1] - done)
+    cal_supply = (value_at(times, charge, done) - value_at(times, charge, release)) / (done - release)
 
     return {
         "code_faults": faults,
         "dnl_lsb": max(abs(value) for value in dnl),
         "cal_time_us": (done - release) * 1e6,
         "supply_ma": supply * 1e3,
+        "cal_supply_ma": cal_supply * 1e3,
         "transitions_v": transitions,
         "dnl": dnl,
         "codes": [code for _, code, _, _ in samples],
@@ -218,6 +222,7 @@ def main(argv=None):
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"cal_time_us = {result['cal_time_us']:.4f}")
     print(f"supply_ma = {result['supply_ma']:.4f}")
+    print(f"cal_supply_ma = {result['cal_supply_ma']:.4f}")
     return 0
 
 

@@ -14,7 +14,6 @@ from model_bench import SLICES, BenchError, figures  # noqa: E402
 
 STEP_V = 1.25e-3
 FINE_V = 0.25e-3
-FINE_HALF_STEPS = 3
 MARGIN_V = 8e-3
 LOW_VALUE = 4
 HIGH_VALUE = 67
@@ -90,9 +89,12 @@ def coarse_levels(levels):
     return [start + STEP_V * m for m in range(steps)]
 
 
-def fine_windows(centres, half_steps=FINE_HALF_STEPS, step=FINE_V):
-    """For each slice, levels in steps of step about its centre; the windows follow in slice order."""
-    return [[centre + step * j for j in range(-half_steps, half_steps + 1)] for centre in centres]
+def fine_windows(centres, half_width=STEP_V / 2, step=FINE_V):
+    """For each slice, levels in steps of step from centre - half_width to centre + half_width; by
+    default the coarse step about a coarse transition, both of its ends read again. The windows
+    follow in slice order."""
+    count = int(round(2 * half_width / step)) + 1
+    return [[centre - half_width + step * j for j in range(count)] for centre in centres]
 
 
 def staircase_deck(levels, patterns, vdd, tran):

@@ -12,7 +12,7 @@ import agreement  # noqa: E402
 import model_bench  # noqa: E402
 from model_bench import SLICES, BenchError  # noqa: E402
 
-HALF_STEPS = 4
+HALF_WIDTH_V = 1e-3
 
 # the converter benches' setting first, then candidates, then the reference, tighter in every option
 SETTINGS = {
@@ -84,7 +84,7 @@ def main(argv=None):
         blocks = model_bench.Blocks.from_environment()
         patterns, centres = read_start(arguments.start, blocks.corner)
         options, tran = SETTINGS[setting]
-        windows = agreement.fine_windows(centres, HALF_STEPS)
+        windows = agreement.fine_windows(centres, HALF_WIDTH_V)
         levels = [level for window in windows for level in window]
         agreement.link_logic(blocks)
         body_tran = f"{options}\n{tran}" if options else tran

@@ -115,6 +115,25 @@ def test_late_calibration(tmp_path):
     assert result["cal_time_us"] == pytest.approx(0.600, abs=0.003)
 
 
+def test_calibration_supply_apart_from_conversion(tmp_path):
+    write_run(tmp_path, supply_ma=1.5)
+    path = tmp_path / "ramp.txt"
+    lines = path.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        t = float(fields[0])
+        # 4 mA from release (20 ns) to cal_done (420 ns), 1.5 mA after
+        charge = 4e-3 * (min(t, 420e-9) - 20e-9) if t > 20e-9 else 0.0
+        charge += 1.5e-3 * max(0.0, t - 420e-9)
+        fields[-1] = f"{charge:.9e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    result = run(tmp_path)
+    assert result["cal_supply_ma"] == pytest.approx(4.0, rel=1e-2)
+    assert result["supply_ma"] == pytest.approx(1.5, rel=1e-2)
+
+
 def test_supply_scales(tmp_path):
     result = run(write_run(tmp_path, supply_ma=3.0))
     assert result["supply_ma"] == pytest.approx(3.0, rel=1e-3)

@@ -111,15 +111,22 @@ def test_known_shift_reads_within_resolution(shift_mv, expected_lsb):
     resolution = agreement.FINE_V / 2 / agreement.ladder_lsb(TAPS)
     assert worst == 7
     assert error_lsb == pytest.approx(shift_mv / 11.4, abs=resolution)
-    assert error_lsb == pytest.approx(expected_lsb, abs=0.01)
+    assert error_lsb == pytest.approx(expected_lsb, abs=resolution + 0.005)
 
 
-def test_fine_windows_step_a_quarter_millivolt_about_each_centre():
+def test_fine_windows_read_the_coarse_step_in_quarter_millivolts():
     windows = agreement.fine_windows([0.85, 0.86])
     assert len(windows) == 2
-    assert windows[0][agreement.FINE_HALF_STEPS] == pytest.approx(0.85)
+    assert windows[0][0] == pytest.approx(0.85 - 0.625e-3)
+    assert windows[0][-1] == pytest.approx(0.85 + 0.625e-3)
     steps = [later - earlier for earlier, later in zip(windows[1], windows[1][1:])]
-    assert steps == pytest.approx([0.25e-3] * (2 * agreement.FINE_HALF_STEPS))
+    assert steps == pytest.approx([0.25e-3] * 5)
+
+
+def test_fine_windows_of_a_given_width():
+    window = agreement.fine_windows([0.9], 1e-3)[0]
+    assert len(window) == 9
+    assert window[4] == pytest.approx(0.9)
 
 
 def test_window_decisions_take_each_slice_its_own_window():
