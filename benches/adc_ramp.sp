@@ -51,6 +51,7 @@ echo "period_ns 10" >> ramp_params.txt
 echo "first_edge_ns 0" >> ramp_params.txt
 echo "latency_cycles 2" >> ramp_params.txt
 .include $ROOT/benches/adc_trim_print.inc
+rusage all
 .include $ROOT/benches/cpu_time.inc
 .endc
 .end

@@ -52,19 +52,27 @@ def ramp_span(levels):
 
 
 def transition(levels, decisions):
-    """Midpoint of the last level read 0 and the first read 1 of a rising staircase; one toggle only."""
-    if len(levels) != len(decisions) or not levels:
-        raise BenchError("levels and decisions differ in length or are empty")
-    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
-        raise BenchError("the levels do not rise")
+    """Level of a rising staircase below which the comparator reads 0, counted: the first level plus
+    the count of 0 decisions less half a step. A clean crossing gives the midpoint of its last 0 and
+    its first 1; a comparator that dithers between them over a few steps gives the middle of its
+    band. The window must read 0 at its first level and 1 at its last."""
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise BenchError("levels and decisions differ in length or are fewer than two")
+    steps = [later - earlier for earlier, later in zip(levels, levels[1:])]
+    if min(steps) <= 0 or max(steps) > 1.001 * min(steps):
+        raise BenchError("the levels do not rise in equal steps")
     if decisions[0]:
         raise BenchError("the first level already reads 1")
-    first = next((index for index, high in enumerate(decisions) if high), None)
-    if first is None:
+    if not decisions[-1]:
         raise BenchError("the last level still reads 0")
-    if not all(decisions[first:]):
-        raise BenchError("the decisions toggle back to 0")
-    return (levels[first - 1] + levels[first]) / 2
+    zeros = sum(1 for high in decisions if not high)
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    return levels[0] + (zeros - 0.5) * step
+
+
+def toggles(decisions):
+    """Changes of decision along the staircase; a clean crossing has one."""
+    return sum(1 for earlier, later in zip(decisions, decisions[1:]) if earlier != later)
 
 
 def worst_difference(transistor, model):
@@ -247,12 +255,13 @@ def run_staircase(blocks, name, levels, patterns, tran):
     return decisions_of(blocks.folder, levels, blocks.vdd), run_statistics(text)
 
 
+# ngspice's own times run on the clock, so they grow when runs share the machine; cpu_s does not
 STATISTICS = {
     "tran_points": r"Transient timepoints\s*=\s*(\d+)",
     "accepted": r"Accepted timepoints\s*=\s*(\d+)",
     "rejected": r"Rejected timepoints\s*=\s*(\d+)",
     "iterations": r"Transient iterations\s*=\s*(\d+)",
-    "cpu_s": r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)",
+    "analysis_s": r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)",
     "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)",
     "factor_s": r"Transient factor time\s*=\s*([0-9.eE+-]+)",
     "trunc_s": r"Transient trunc time\s*=\s*([0-9.eE+-]+)",
@@ -319,6 +328,9 @@ def main(argv=None):
                                      patterns, TRAN)
         own = window_decisions(windows, decisions)
         transistor = [transition(window, reading) for window, reading in zip(windows, own)]
+        for k, reading in enumerate(own, 1):
+            print(f"slice {k:2d} fine decisions {''.join('1' if high else '0' for high in reading)}")
+        print(f"dithering_windows = {sum(1 for reading in own if toggles(reading) > 1)}")
         print("trim patterns held, slices 1 to 15: " + " ".join(f"{pattern:07b}" for pattern in patterns))
 
         for k, (a, b) in enumerate(zip(transistor, model), 1):

@@ -102,14 +102,17 @@ def main(argv=None):
         text = "".join("1" if high else "0" for high in reading)
         try:
             value = agreement.transition(window, reading)
-            clean += 1
-            transitions.append(value)
-            print(f"slice {k:2d} from {window[0] * 1e3:.2f} mV: {text}  transition {value * 1e3:.3f} mV")
         except BenchError as error:
+            print(f"slice {k:2d} from {window[0] * 1e3:.2f} mV: {text}  not bracketed ({error})")
             transitions.append(None)
-            print(f"slice {k:2d} from {window[0] * 1e3:.2f} mV: {text}  no clean crossing ({error})")
+            continue
+        transitions.append(value)
+        clean += agreement.toggles(reading) == 1
+        print(f"slice {k:2d} from {window[0] * 1e3:.2f} mV: {text}  transition {value * 1e3:.3f} mV")
+    bracketed = sum(1 for value in transitions if value is not None)
+    print(f"bracketed_windows = {bracketed}")
     print(f"clean_crossings = {clean}")
-    if clean == SLICES:
+    if bracketed == SLICES:
         values = dnl(transitions)
         print("dnl by code (LSB): " + " ".join(f"{value:+.3f}" for value in values))
         print(f"dnl_lsb = {max(abs(value) for value in values):.4f}")
@@ -119,7 +122,7 @@ def main(argv=None):
         print(f"{name} = {value:g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0 if clean == SLICES else 1
+    return 0 if bracketed == SLICES else 1
 
 
 if __name__ == "__main__":

@@ -44,12 +44,27 @@ def test_transition_known_answer():
 @pytest.mark.parametrize("decisions", [
     [True, True, True, True],
     [False, False, False, False],
-    [False, True, False, True],
     [False, True, True],
+    [True, False, False, True],
 ])
 def test_transition_bad_record_fails(decisions):
     with pytest.raises(BenchError):
         agreement.transition([0.85, 0.86, 0.87, 0.88], decisions)
+
+
+def test_dithering_window_reads_the_middle_of_its_band():
+    levels = [0.85 + 0.00025 * m for m in range(9)]
+    clean = [False] * 4 + [True] * 5
+    dither = [False, False, False, True, False, True, True, True, True]
+    assert agreement.transition(levels, clean) == pytest.approx(0.85 + 0.00025 * 3.5)
+    assert agreement.transition(levels, dither) == pytest.approx(0.85 + 0.00025 * 3.5)
+    assert agreement.toggles(clean) == 1
+    assert agreement.toggles(dither) == 3
+
+
+def test_transition_uneven_levels_fail():
+    with pytest.raises(BenchError):
+        agreement.transition([0.85, 0.851, 0.853], [False, True, True])
 
 
 def test_transition_falling_levels_fail():
@@ -103,7 +118,7 @@ def measured_error(model, transistor):
 
 @pytest.mark.parametrize("shift_mv, expected_lsb", [(2.4, 0.21), (3.7, 0.33), (-3.7, -0.33)])
 def test_known_shift_reads_within_resolution(shift_mv, expected_lsb):
-    model = [0.8571 + 0.00677 * k + 0.00031 * (k % 3) for k in range(15)]
+    model = [0.85713 + 0.00677 * k + 0.00031 * (k % 3) for k in range(15)]
     transistor = list(model)
     transistor[6] += shift_mv * 1e-3
     transistor[2] += 0.3e-3
