@@ -42,7 +42,11 @@ rvin vin_src vin 50
 set num_threads=1
 save v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)
 .include $ROOT/benches/adc_trim_save.inc
-tran 2.5n 1810n
+* step bound and device bypass from the convergence record (doc/review/review-convergence.txt): at
+* fixed codes its transitions stay within 0.25 mV of a reference with a 50 ps bound and reltol and
+* trtol four times tighter, while a lone slice with no bound wanders over several mV
+option bypass=1
+tran 2.5n 1810n 0 150p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vin) v(refp) v(refn) v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(qsupply)

@@ -43,16 +43,22 @@ let level = $thr_value - 5m - 0.25m
 alterparam stair_start = $&level
 alterparam stair_step = 0.25m
 alterparam lead_offset = 0
-* the converter benches' setting before and after the convergence record, then the reference
-foreach setting 1 2 3
+* the converter benches' setting before the convergence record, the setting they take from it, a
+* 100 ps bound alone, then the reference, tighter in every option
+foreach setting 1 2 3 4
   reset
   if $setting eq 1
     tran 2.5n 430n
   end
   if $setting eq 2
-    tran 2.5n 430n 0 100p
+    option bypass=1
+    tran 2.5n 430n 0 150p
+    option bypass=0
   end
   if $setting eq 3
+    tran 2.5n 430n 0 100p
+  end
+  if $setting eq 4
     option reltol=2.5e-4 trtol=1.75
     tran 2.5n 430n 0 50p
   end

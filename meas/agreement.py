@@ -26,7 +26,7 @@ LATENCY = 2
 IMAGE = "$ROOT/build/logic/adc_logic_cosim_15.vvp"
 
 # the converter benches' integration setting (doc/review/review-convergence.txt)
-TRAN = "tran 2.5n {stop} 0 100p"
+TRAN = "option bypass=1\ntran 2.5n {stop} 0 150p"
 
 
 def spread_values(balance_conv):

@@ -14,9 +14,10 @@ from model_bench import SLICES, BenchError  # noqa: E402
 
 HALF_WIDTH_V = 1e-3
 
-# the converter benches' setting first, then candidates, then the reference, tighter in every option
+# the converter benches' former setting, candidates (the benches now take bound_150p_bypass), then
+# the reference, tighter in every option
 SETTINGS = {
-    "bench_2p5n": ("", "tran 2.5n {stop}"),
+    "unbounded_2p5n": ("", "tran 2.5n {stop}"),
     "bound_100p": ("", "tran 2.5n {stop} 0 100p"),
     "bound_100p_bypass": ("option bypass=1", "tran 2.5n {stop} 0 100p"),
     "bound_150p_bypass": ("option bypass=1", "tran 2.5n {stop} 0 150p"),

@@ -197,22 +197,28 @@ review-trim-split: logic | $(REVIEW_OUT)
 	$(SIGNOFF) sim $(CONFIG) slice_hold --corner tt --samples 16 --schematic -j $(CORES) --out $(TRIM_SPLIT_BUILD)-samples $(RECORD)
 	$(PYTHON) scripts/trim_split.py $(REVIEW_OUT)/$@.txt $(RECORD)
 
-# convergence of the converter benches at fixed codes (setting 0 is the benches' own, 4 the
-# reference); the codes and the transitions about which the windows sit come from adc_ramp's
+# convergence of the converter benches at fixed codes (setting 0 is the benches' former one, 3 the
+# one they take, 4 the reference); the codes and the transitions about which the windows sit come from adc_ramp's
 # calibration at each corner, written to review/convergence_start.txt by review-convergence-start
 CONVERTER := review/converter.toml
+CONVERGENCE_RUNS ?= build/review-convergence
+CONVERGENCE_SETTINGS ?= 0,1,2,3,4
 
 review-convergence-start: all
 	: > review/convergence_start.txt.new
 	for corner in tt slow fast; do \
-	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner --samples 0 --out build/review-start/$$corner \
-	    | awk -v corner=$$corner '/^trim patterns held/ { sub(/.*: /, ""); print corner " patterns " $$0 } \
-	      /^transitions \(mV\)/ { sub(/.*: /, ""); print corner " transitions " $$0 }' \
-	    >> review/convergence_start.txt.new || exit 1; done
+	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner --samples 0 --out build/review-start/$$corner || exit 1; \
+	  awk -v corner=$$corner '/^trim patterns held/ { sub(/.*: /, ""); print corner " patterns " $$0 } \
+	    /^transitions \(mV\)/ { sub(/.*: /, ""); print corner " transitions " $$0 }' \
+	    build/review-start/$$corner/spec/adc_ramp/$$corner/post.log >> review/convergence_start.txt.new; done
 	mv review/convergence_start.txt.new review/convergence_start.txt
 
 review-convergence: all | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	for corner in tt slow fast; do \
-	  $(SIGNOFF) sim $(CONVERTER) converge --corner $$corner --at setting=0,1,2,3,4 -j 5 $(RECORD) || exit 1; done
-	$(SIGNOFF) sim $(CONVERTER) slice_stair --corner tt $(RECORD)
+	  $(SIGNOFF) sim $(CONVERTER) converge --corner $$corner --at setting=$(CONVERGENCE_SETTINGS) -j 5 \
+	    --out $(CONVERGENCE_RUNS)/$$corner $(RECORD) || exit 1; \
+	  cat $(CONVERGENCE_RUNS)/$$corner/spec/converge/*/command.log $(RECORD); done
+	$(SIGNOFF) sim $(CONVERTER) slice_stair --corner tt --out $(CONVERGENCE_RUNS)/stair $(RECORD)
+	grep -E '^(threshold_v|setting|Transient (timepoints|iterations) =)' \
+	  $(CONVERGENCE_RUNS)/stair/spec/slice_stair/tt/run.log $(RECORD)
