@@ -215,10 +215,9 @@ review-convergence-start: all
 
 review-convergence: all | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
-	for corner in tt slow fast; do \
-	  $(SIGNOFF) sim $(CONVERTER) converge --corner $$corner --at setting=$(CONVERGENCE_SETTINGS) -j 5 \
-	    --out $(CONVERGENCE_RUNS)/$$corner $(RECORD) || exit 1; \
-	  cat $(CONVERGENCE_RUNS)/$$corner/spec/converge/*/command.log $(RECORD); done
+	$(SIGNOFF) sim $(CONVERTER) converge --corner tt,slow,fast --at setting=$(CONVERGENCE_SETTINGS) -j 9 \
+	  --out $(CONVERGENCE_RUNS)/converge $(RECORD)
+	cat $(CONVERGENCE_RUNS)/converge/spec/converge/*/command.log $(RECORD)
 	$(SIGNOFF) sim $(CONVERTER) slice_stair --corner tt --out $(CONVERGENCE_RUNS)/stair $(RECORD)
 	grep -E '^(threshold_v|setting|Transient (timepoints|iterations) =)' \
 	  $(CONVERGENCE_RUNS)/stair/spec/slice_stair/tt/run.log $(RECORD)
