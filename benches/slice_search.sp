@@ -66,7 +66,7 @@ abridge_out [d_cal d_cal_done d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_flag]
 save v(q) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(range_flag)
 * decisions near the threshold follow the integration error unless the step is bounded: at 1 ns they
 * wandered over 1 mV of input, while 100 ps holds the codes of a 50 ps bound and its residuals within
-* one 0.05 mV step (doc/review/review-convergence.txt)
+* one 0.05 mV step (doc/review/review-convergence-settings.txt)
 tran 1n $&stop_time 0 100p
 let half = vddc / 2
 
