@@ -27,6 +27,7 @@ REFN_V = 0.8
 MID_V = 0.9
 SWEEP_V = 0.092
 SWEEP_STEP_V = 4e-3
+BALANCE_MARGIN_V = 24e-3
 MID_PATTERN = 0b1000011
 DECIDED_VALUES = (4, 35, 67)
 DECIDED_COARSE = (1e-3, 20e-3)
@@ -71,6 +72,18 @@ def crossing(sweep, difference):
     if len(found) > 1:
         raise BenchError(f"{len(found)} balance points in the sweep")
     return found[0]
+
+
+def grid_span(guess):
+    """Sweep limits on the grid of the full sweep, MID_V - SWEEP_V plus whole steps, that hold
+    guess +- BALANCE_MARGIN_V, clipped to the full sweep."""
+    first = MID_V - SWEEP_V
+    low = max(0, math.floor((MID_V + guess - BALANCE_MARGIN_V - first) / SWEEP_STEP_V + 1e-9))
+    high = min(round(2 * SWEEP_V / SWEEP_STEP_V),
+               math.ceil((MID_V + guess + BALANCE_MARGIN_V - first) / SWEEP_STEP_V - 1e-9))
+    if high - low < 2:
+        raise BenchError(f"the balance guess {guess * 1e3:.1f} mV lies outside the sweep")
+    return first + low * SWEEP_STEP_V, first + high * SWEEP_STEP_V
 
 
 def read_columns(path, count):
@@ -255,28 +268,41 @@ set wr_vecnames
 {sweeps}
 .endc"""
 
-    def _sweep(self, pattern, calibrating, output):
+    def _sweep(self, pattern, calibrating, output, span=(MID_V - SWEEP_V, MID_V + SWEEP_V)):
         """Control lines of one sweep: calibration moves tap against tapn, conversion moves vin."""
         lines = [f"alter vt{bit} dc={self.vdd * (pattern >> bit & 1)}" for bit in range(7)]
         lines.append(f"alter vcal dc={self.vdd if calibrating else 0}")
         source = "vtap" if calibrating else "vvin"
-        lines.append(f"dc {source} {MID_V - SWEEP_V:.4f} {MID_V + SWEEP_V:.4f} {SWEEP_STEP_V}")
+        lines.append(f"dc {source} {span[0]:.4f} {span[1]:.4f} {SWEEP_STEP_V}")
         lines.append(f"wrdata {output} v(xdut.outp) v(xdut.outn)")
         lines.append(f"alter {source} dc={MID_V}")
         return "\n".join(lines)
 
     def balance_table(self):
-        """Input difference at which the preamplifier balances, at every value, in both modes."""
+        """Input difference at which the preamplifier balances, at every value, in both modes. The end
+        values sweep the whole span; the others sweep the points of the same grid within
+        BALANCE_MARGIN_V of the line through the ends, which holds the same two points about each
+        balance at a quarter of the cost."""
+        ends = (0, VALUES - 1)
+        sweeps = [self._sweep(pattern_of(value), mode == "cal", f"balance_{mode}_{value}.txt")
+                  for value in ends for mode in ("cal", "conv")]
+        self.spice("balance_ends", self._slice_body("\n".join(sweeps)))
+        table = {mode: {} for mode in ("cal", "conv")}
+        for mode in table:
+            for value in ends:
+                table[mode][value] = balance_from(os.path.join(self.folder, f"balance_{mode}_{value}.txt")) - MID_V
         sweeps = []
-        for value in range(VALUES):
-            for mode in ("cal", "conv"):
-                sweeps.append(self._sweep(pattern_of(value), mode == "cal", f"balance_{mode}_{value}.txt"))
+        for value in range(1, VALUES - 1):
+            for mode in table:
+                share = value / (VALUES - 1)
+                guess = (1 - share) * table[mode][0] + share * table[mode][VALUES - 1]
+                sweeps.append(self._sweep(pattern_of(value), mode == "cal", f"balance_{mode}_{value}.txt",
+                                          grid_span(guess)))
         self.spice("balance", self._slice_body("\n".join(sweeps)))
-        table = {}
-        for mode in ("cal", "conv"):
-            table[mode] = [balance_from(os.path.join(self.folder, f"balance_{mode}_{value}.txt")) - MID_V
-                           for value in range(VALUES)]
-        return table
+        for mode in table:
+            for value in range(1, VALUES - 1):
+                table[mode][value] = balance_from(os.path.join(self.folder, f"balance_{mode}_{value}.txt")) - MID_V
+        return {mode: [table[mode][value] for value in range(VALUES)] for mode in table}
 
     def offset_sigma(self):
         """Spread of the balance at the mid-scale pattern over seeded draws of the kit's mismatch."""

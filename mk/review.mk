@@ -7,7 +7,7 @@ CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
-	review-convergence-start review-convergence
+	review-convergence-start review-convergence review-cost
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split
@@ -221,3 +221,22 @@ review-convergence: all | $(REVIEW_OUT)
 	$(SIGNOFF) sim $(CONVERTER) slice_stair --corner tt --out $(CONVERGENCE_RUNS)/stair $(RECORD)
 	grep -E '^(threshold_v|setting|Transient (timepoints|iterations) =)' \
 	  $(CONVERGENCE_RUNS)/stair/spec/slice_stair/tt/run.log $(RECORD)
+
+# one adc_ramp at tt before and after the cost work, side by side, with ngspice's run statistics; the
+# earlier commit's deck gets the rusage line that the benches print now
+COST_BEFORE ?= c793916
+COST_RUNS ?= build/review-cost
+
+review-cost: all | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	rm -rf $(COST_RUNS) && mkdir -p $(COST_RUNS)/before
+	git archive $(COST_BEFORE) | tar -x -C $(COST_RUNS)/before
+	sed -i 's/^rusage totalcputime/rusage all\nrusage totalcputime/' $(COST_RUNS)/before/benches/cpu_time.inc
+	$(MAKE) -s -C $(COST_RUNS)/before all
+	( cd $(COST_RUNS)/before && $(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt --samples 0 --out ../before-run ) \
+	  > $(COST_RUNS)/before.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt --samples 0 --out $(COST_RUNS)/after-run > $(COST_RUNS)/after.log 2>&1; \
+	status=$$?; wait $$! && test $$status -eq 0
+	for side in before after; do echo "== $$side"; tail -n 7 $(COST_RUNS)/$$side.log; \
+	  grep -E '^(Transient (timepoints|iterations|load time|factor time|trunc time)|Accepted|Rejected|Circuit Equations|cpu_s)' \
+	    $(COST_RUNS)/$$side-run/spec/adc_ramp/tt/run.log; done $(RECORD)

@@ -153,3 +153,27 @@ def test_environment_missing_fails(monkeypatch):
     with pytest.raises(BenchError):
         model_bench.Blocks.from_environment()
     assert model_bench.main([]) == 2
+
+
+def test_grid_span_holds_the_margin_on_the_full_sweep_grid():
+    low, high = model_bench.grid_span(0.010)
+    first = model_bench.MID_V - model_bench.SWEEP_V
+    for edge in (low, high):
+        steps = (edge - first) / model_bench.SWEEP_STEP_V
+        assert steps == pytest.approx(round(steps), abs=1e-9)
+    assert low <= model_bench.MID_V + 0.010 - model_bench.BALANCE_MARGIN_V
+    assert high >= model_bench.MID_V + 0.010 + model_bench.BALANCE_MARGIN_V
+    assert high - low < 2 * model_bench.BALANCE_MARGIN_V + 2 * model_bench.SWEEP_STEP_V
+
+
+def test_grid_span_clipped_to_the_full_sweep():
+    low, high = model_bench.grid_span(-0.085)
+    assert low == pytest.approx(model_bench.MID_V - model_bench.SWEEP_V)
+    low, high = model_bench.grid_span(0.085)
+    assert high == pytest.approx(model_bench.MID_V + model_bench.SWEEP_V)
+
+
+@pytest.mark.parametrize("guess", [0.2, -0.2])
+def test_grid_span_outside_the_sweep_fails(guess):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.grid_span(guess)

@@ -118,6 +118,8 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 | `make review-r22` | The routed logic's power at tt, slow and fast with the switching activity of a calibration and a conversion |
+| `make review-convergence` | The converter benches' integration setting and the reference at fixed codes at tt, slow and fast, and the lone slice of the converter (doc/review/review-convergence.txt); `make review-convergence-start` takes the codes from adc_ramp's calibration at each corner |
+| `make review-r25 review-r26 review-prune` | The slice's per-net junction totals against signoff's flat extraction, the latch clocks' couplings with the threshold at trim value 36, and the pruned netlist's counts |
 | `make review-r32` | The whole top's operating point over vin in conversion and in calibration at tt, slow, fast and three crossings, with every tap, and the vin return run at tt |
 | `make model-params` | The model bench at tt, slow and fast, its parameter files in model/params and their table in the datasheet |
 | `make model-histogram model-spectrum model-residual` | Records too long for CI, on the model: a 65,536-sample code histogram, a 65,536-point spectrum, and the residual offset over 1,000 converters a corner (doc/review) |
@@ -128,7 +130,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 
 | Bench | Kind | Figures |
 |---|---|---|
-| adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma, cpu_s |
+| adc_ramp | deck, whole ADC and 15-channel logic, post script meas/adc_ramp.py | code_faults, dnl_lsb, cal_time_us, supply_ma (from cal_done), cal_supply_ma (reset release to cal_done), cpu_s; the fifteen trim patterns held, the transitions and ngspice's run statistics |
 | slice_cal | command, meas/slice_search.py cal | residual_offset_mv: calibrate on the lowest tap with vin at 0 V and 0.35 mV rms noise on the decisions, then a coarse (+-10 mV, 0.5 mV) and a fine (+-1 mV, 0.05 mV) threshold search with the code loaded |
 | slice_hold | command, meas/slice_search.py hold | offset_drift_mv, offset_span_mv: calibrate at 27 C, then the threshold at 27 C, -40 C and 125 C with the 27 C code loaded |
 | slice_decide | deck, slice with the bias block and the clock buffer | decision_ns at 1 mV overdrive, lowest tap unless tap_level is given |
@@ -139,14 +141,16 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | adc_vin_return | deck (review), post script meas/adc_vin_return.py | code_faults from the first edge after vin steps from 0 V, where it stays after calibration, to the middle of code 3 and then of code 12; vin_low_ua, tap_sag_mv, tap_return_mv, cpu_s |
 | vin_step | deck (review) | a full-window vin step, settled error at the next rising edge |
 | trim_settle | deck (review) | the largest trim exchange, settled error before the next decision |
-| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 %, on a staircase of 2.5 mV steps (the row counts code faults) |
+| adc_vdd_ramp | deck (sign-off row powerup_function, and review), post script meas/adc_ramp.py | adc_ramp figures after a 1 us VDD ramp with rst_n held low 1 us after VDD reaches 90 %, on a staircase of forty 5 mV steps (the row counts code faults) |
 | unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | model | command, meas/model_bench.py with the ladder, slice, bias and clock | the model's parameters from block simulations at the corner (ladder taps behind 50 ohm, the preamplifier's DC balance at every trim value, the thresholds the latch decides at three values, slice_noise's .noise, 32 seeded draws of the kit's mismatch), then the model in Icarus: end transitions of a ramp and sndr_db of a -0.5 dBFS sine of 123 cycles in 4096 samples |
-| agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load and ramped in 1.25 mV steps, the largest difference of the fifteen comparators' transitions |
+| agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load; the transistors' transitions located by a 1.25 mV staircase, then in 0.25 mV steps across the step where each comparator turned, against the model's exact thresholds, divided by the ladder's own LSB (tap15 - tap1) / 14 from the same run; transition_resolution_lsb is half the fine step in LSB |
+| converge | command (review/converter.toml), meas/convergence.py | the converter at the codes of its own calibration under one integration setting a run, every transition located in 0.25 mV steps across a 2 mV window, with DNL, code faults, supply and ngspice's run statistics |
+| slice_stair | deck (review/converter.toml) | one slice of the converter on the lowest tap, 41 decisions in 0.25 mV steps about its threshold under the converter benches' former setting, their present one, a 100 ps bound and the reference |
 | logic | command, Icarus | failures, unknown_outputs |
 | flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
 
-The co-simulated logic can run only one analysis a process in ngspice 45, so every step of a slice search is its own ngspice run (doc/notes/bench-cosim-one-analysis.md).
+The co-simulated logic can run only one analysis a process in ngspice 45, so every step of a slice search is its own ngspice run (doc/notes/bench-cosim-one-analysis.md). The converter benches bound the time step at 150 ps with device bypass and the search bench at 100 ps, from the convergence records in doc/review (doc/notes/converter-integration-setting.md).
 
 What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints. Design failures met so far and their fixes are in doc/notes, and the review findings in doc/design_review.rst.
