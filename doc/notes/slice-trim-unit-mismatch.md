@@ -13,6 +13,6 @@ Three unit shapes were run against slice_cal (16 samples a corner) and slice_dec
 | 0.42/0.30 | 2 | 1.575 / not run / not run | 4.58 |
 | 0.60/0.21 | 2 | 2.375 / 2.025 / 1.225 | 2.30 |
 
-The larger units load outp and outn, and the preamplifier then does not settle from the bench's 21 mV lead to 1 mV overdrive in the half cycle before the latch edge at slow, -40 C. 0.6/0.21 is the only one of the three that meets both rows; its margin on residual_offset at tt is 0.125 mV, and the MSB gap remains (trim_msb_redundancy in signoff/pending): slice_msb_step at tt over 16 samples (`make review-s2`) puts the 31 to 32 step at 0.125 to 3.975 mV, sigma 1.10 mV, against 1.32 mV with the 0.42/0.15 unit. At the same Vsg of 0.9 V the 0.6/0.21 unit carries 50.4 uA where the 0.42/0.15 unit carries 124.3 uA (`make review-units`), so the loads sit at a larger Vsg and the preamplifier's outputs about 0.1 V lower (`make review-r1`). More current in the preamplifier would buy back speed for larger units within the 2.5 mA supply row; it was not tried.
+The larger units load outp and outn, and the preamplifier then does not settle from the bench's 21 mV lead to 1 mV overdrive in the half cycle before the latch edge at slow, -40 C. 0.6/0.21 is the only one of the three that meets both rows. Its margin on residual_offset at tt is 0.125 mV, and the MSB gap remains with it: slice_msb_step at tt over 16 samples (`make review-s2`) puts the 31 to 32 step at 0.125 to 3.975 mV, sigma 1.10 mV, against 1.32 mV with the 0.42/0.15 unit. The gap stood in signoff/pending as trim_msb_redundancy until the redundant seventh bit closed it (doc/notes/slice-trim-redundant-bit.md), and that row was then removed. At the same Vsg of 0.9 V the 0.6/0.21 unit carries 50.4 uA where the 0.42/0.15 unit carries 124.3 uA (`make review-units`), so the loads sit at a larger Vsg and the preamplifier's outputs about 0.1 V lower (`make review-r1`). More current in the preamplifier would buy back speed for larger units within the 2.5 mA supply row; it was not tried.
 
 Fix: every load and trim unit is 0.6/0.21 um. With it, at tt (schematic, `signoff sim`): offset_drift 3.15 mV over 16 samples, adc_ramp with 0 code faults, DNL 0.1024 LSB and 1.519 mA, slice_trim steps 1.45 to 1.63 mV over a range of -49.1 to +47.1 mV. The planted latch tail fault (tests/faults/latch_tail.patch) now gives 4.03 ns at slow, -40 C, so decision_time catches it and it is entered in signoff/adc.toml.
