@@ -28,11 +28,19 @@ review-r3: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	for corner in tt slow fast; do $(REVIEW_SIM) slice_trim --corner $$corner $(RECORD); done
 
+# signoff prints the first thirty figures of bias_op, so the summary lines are read from each run's log
+R4_OUT ?= build/review-r4
+R4_SUMMARY := margin_min_mv|nbias_ua|tail_ua|supply_ua|headroom_v
+
 review-r4: | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
-	$(REVIEW_SIM) bias_op --schematic --corner tt $(RECORD)
-	$(REVIEW_SIM) bias_op --schematic --corner fast $(RECORD)
-	$(REVIEW_SIM) bias_op --schematic --corner slow --at temp=-40,125 $(RECORD)
+	for corner in tt fast slow; do \
+	  temps=""; if [ $$corner = slow ]; then temps="--at temp=-40,125"; fi; \
+	  $(REVIEW_SIM) bias_op --schematic --corner $$corner $$temps --out $(R4_OUT) && \
+	  for log in $(R4_OUT)/spec/bias_op/*/run.log; do \
+	    echo "bias_op $$(basename $$(dirname $$log)): $$(grep -E '^($(R4_SUMMARY)) = ' $$log | paste -sd ' ')"; \
+	  done || exit 1; \
+	done $(RECORD)
 	$(SIGNOFF) sim $(CONFIG) bias_start --corner slow $(RECORD)
 
 review-r5: | $(REVIEW_OUT)
@@ -93,11 +101,18 @@ review-r16: | $(REVIEW_OUT)
 	for corner in $(CORNERS_ALL); do $(REVIEW_SIM) adc_op --corner $$corner $(RECORD); done
 	$(REVIEW_SIM) vin_step --corner slow $(RECORD)
 
-# the decision with the converter's own reference and clock buffer, at the slow corner and its crossing
-review-r17: | $(REVIEW_OUT)
+# the decision with the converter's own reference and clock buffer at slow, and at its crossing with
+# low passives on the lowest and highest taps, on the drawn slice and on the schematic
+R17_DECIDE := $(SIGNOFF) sim $(CONFIG) slice_decide
+
+review-r17: extract | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
-	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow --at temp=-40,125 $(RECORD)
-	$(SIGNOFF) sim $(CONFIG) slice_decide --corner slow_lowres --at temp=-40,125 $(RECORD)
+	for view in "" "--schematic"; do \
+	  echo "\$$ $(R17_DECIDE) --corner slow --at temp=-40,125 $$view" && \
+	  $(R17_DECIDE) --corner slow --at temp=-40,125 $$view && \
+	  echo "\$$ $(R17_DECIDE) --corner slow_lowres --at temp=-40,125 --at tap_level=0.8125,0.9875 $$view" && \
+	  $(R17_DECIDE) --corner slow_lowres --at temp=-40,125 --at tap_level=0.8125,0.9875 $$view || exit 1; \
+	done $(RECORD)
 
 # the routed logic with the activity of its own calibration and conversion, after a fresh flow
 review-r22: flow | $(REVIEW_OUT)
