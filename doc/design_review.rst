@@ -3,7 +3,7 @@ Design review findings
 
 The plan of the converter was reviewed before design by readers who had only the specification and the plan, and again later by reading the plan against the specification. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. The runs are make targets (``make review-r1`` and so on) whose printed figures are kept in ``doc/review/``. A figure is from the schematic with estimated wire loads unless its row names the extracted slice or the model.
 
-Severity is *blocking* where a row of the specification fails without the fix, *margin* where a row passes with less margin than budgeted, and *minor* otherwise.
+Severity is *blocking* where a row of the specification fails without the fix, *margin* where a row passes with less margin than budgeted, and *minor* otherwise. The reviews after the first and second builds grade their findings *serious*, *high*, *medium* or *low*.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - pfet_01v8 loads at L = 0.5 um need about 1.5 V of Vsg at ss, 1.62 V, -40 C, which leaves the lvt pair in triode on every tap.
      - blocking
      - Loads and trim units from one pfet_01v8 unit at short L (0.15 um at first, now 0.6/0.21 um, doc/notes/slice-trim-unit-mismatch.md), gain about 1.25. The pair was widened to 24/0.5 um because 8/0.5 left the tail at 0.11 V on the lowest tap at slow.
-     - ``review-r1`` (slice_op). With the 0.6/0.21 um units, lowest tap at slow: tail Vds - Vdsat 44 mV (the aim is 50 mV, still open), pair at least 385 mV, loads at least 500 mV; on both taps at slow the pair keeps at least 231 mV. Gain 1.29 at tt and 1.25 to 1.39 at slow.
+     - ``review-r1`` (slice_op on the schematic slice, fed by the bias block and the clock buffer through benches/slice_fixture.inc). On the lowest tap at slow, -40 C the tail keeps 58.7 mV of Vds - Vdsat, so the 50 mV aim is met at slow. The pair keeps at least 394.6 mV on the lowest tap and 241.6 mV on the highest, and the loads at least 497 mV (slow, 125 C). The gain is 1.29 at tt and 1.25 to 1.40 at slow. At the slow_lowres crossing the reference gives more current, and the tail keeps only 32.9 mV on the lowest tap (slice_op in ``review-crossings``, same schematic), so the aim is missed there and listed in signoff/pending as tail_margin. The decision at that crossing meets its row (R17).
    * - R2
      - A transmission gate of 1.8 V devices is nearly off across the window at ss, 1.62 V, -40 C.
      - blocking
@@ -30,18 +30,18 @@ First review
    * - R3, R12
      - A 6-bit binary trim at a gain of 3 needs units beyond the model's length bins and picofarads on the preamplifier outputs.
      - blocking
-     - Every weight is a count of one load unit (0.42/0.15 um at first, now 0.6/0.21 um), each bit behind a switch of 0.84/0.15 um per unit.
-     - ``review-r3`` (slice_trim, nominal devices). With the 0.6/0.21 um unit the trim is monotonic at every corner. The range is -49.1 to +47.1 mV at tt, -39.5 to +38.2 mV at slow and -53.6 to +50.5 mV at fast, with steps of 1.45 to 1.63, 1.15 to 1.33 and 1.58 to 1.80 mV, above the 1.2 mV aim at tt and fast (listed). The planted 7.95-step offset is in ``review-r13``. The settling of a 32-code step has not been run.
+     - Every weight is a count of one load unit (0.42/0.15 um at first, now 0.6/0.21 um), each bit behind a switch of 0.84/0.15 um per unit. The trim now has seven bits of 32, 16, 8, 8, 4, 2 and 1 units, 72 values from 0 to 71 (R18).
+     - ``review-r3`` (slice_trim on the schematic slice with nominal devices, the bias block and the clock buffer, every value from 0 to 71 with the pattern that fills the bits from bit 6 down). The trim is monotonic at every corner. It moves the threshold from +39.9 to -41.3 mV at tt, +35.3 to -36.3 mV at slow and +47.3 to -49.1 mV at fast, in steps of 1.075 to 1.275, 0.925 to 1.125 and 1.25 to 1.525 mV. The 31 to 32 step, which exchanges bit 6 for the bits below it, is 1.075, 0.975 and 1.325 mV. The range at slow meets the plan's aim of at least +-35 mV with 0.3 mV to spare, and the steps at fast exceed its aim of 1.1 mV, which is listed in signoff/pending as trim_step. The model bench's range on the extracted slice (+41.6 to -33.3 mV at slow, datasheet) predates the flat extraction and the redrawn latch clock tracks (R25, R26), and the drawn slice's range has not been run since. The planted 7.95-step offset is in ``review-r13``. The largest trim exchange settles to within 0.1 uV before the next decision at slow (trim_settle in ``review-crossings``, schematic).
    * - R4
      - The Vgs/R reference with pfet_01v8 needs about 1.9 V at ss, -40 C.
      - blocking
      - nfet_01v8_lvt and pfet_01v8_lvt in the reference.
-     - ``review-r4`` (bias_op, bias_start). Smallest Vds - Vdsat 185 mV at slow and 171 mV at fast, 0.23 V of supply headroom at slow, nbias 20.0, 20.0 and 18.6 uA at tt, slow and fast.
+     - ``review-r4`` (bias_op on the schematic, bias_start on the drawn reference). The smallest Vds - Vdsat is 456 mV at tt, 171 mV at fast and 185 mV at slow, -40 C, where the supply headroom is 0.23 V. nbias is 20.0 uA at tt, 18.6 uA at fast, and 20.0 and 14.8 uA at slow, -40 C and 125 C. bias_start at slow on the drawn reference reads 0.099 us on the 0.1 us VDD ramp and 0.078 us on the 20 us ramp.
    * - R5
      - q moves 0.2 to 0.3 ns after the rising edge at ff, 1.98 V, 125 C, so sampling on that edge races the clock tree.
      - margin
      - The logic samples q on the falling edge of CLK. The flow constrains q from 0.2 ns to 3 ns after the rising edge.
-     - ``review-r5`` (clk_to_q). 0.19 to 0.26 ns at fast with 50 mV overdrive, 1.00 to 2.30 ns at slow with 1 mV (0.99 to 1.14 ns with the 0.42/0.15 um load unit).
+     - ``review-r5`` (clk_to_q on the schematic slice with the pmos-input latch, the bias block and the clock buffer, from the latch clock's rising edge). q moves 0.49 to 0.52 ns after the edge at fast with 50 mV of overdrive (0.60 to 0.63 ns with 1 mV), and 0.77 to 0.81 ns at slow with 1 mV, inside the 0.2 to 3 ns window of the flow. On the drawn slice the decision at 1 mV takes up to 2.22 ns at slow, 125 C (``review-r17``).
    * - R6
      - Measured from the 90 % crossing, the start-up time on a 20 us ramp is negative.
      - blocking
@@ -103,13 +103,13 @@ Second review
    * - S2
      - Going from code 31 to 32 exchanges the whole switched width in both banks, so that step carries about 2.5 mV of random error, and an offset inside the gap stays untrimmed.
      - blocking for a few percent of slices
-     - Not built. A seventh, redundant bit of weight 8 would let the lower bits overlap the MSB.
-     - ``review-s2`` (slice_msb_step, tt, 16 samples): with the 0.42/0.15 um unit the step from code 31 to 32 ran from -0.78 to +3.53 mV (sigma 1.32 mV) against 1.08 to 1.93 mV for the step below it, with two samples not monotonic, so the case holds. Once each trim bit was one instance with its own draws, slice_cal missed residual_offset at tt in the sign-off run (3.025 mV at code 39, 2.525 mV at code 31). The unit is now 0.6/0.21 um (doc/notes/slice-trim-unit-mismatch.md); the 31 to 32 step then runs from 0.125 to 3.975 mV (sigma 1.10 mV) against 1.075 to 1.775 mV, and slice_cal meets the row at every corner. The redundant bit is not built, and the case stays listed in signoff/pending.
+     - A redundant seventh bit of weight 8, built with R18. Each bank carries 32, 16, 8, 8, 4, 2 and 1 units, so after each of the first three decisions the bits still to come exceed its weight by 7 units and recover the error of its exchange (doc/notes/slice-trim-redundant-bit.md).
+     - ``review-s2`` (slice_msb_step at tt, schematic, 16 samples, with the 7-bit trim and the first nmos-input latch, not rerun since the pmos-input latch). The step across bit 6 runs from -1.675 to 3.975 mV (sigma 1.33 mV), across bit 5 from -0.525 to 4.175 mV and across bit 4 from -0.075 to 3.075 mV, against 1.175 to 1.925 mV for the one-unit step. Each lies well inside the 7 units below it. On nominal devices the three steps are 1.525, 1.575 and 1.575 mV and the one-unit step 1.475 mV. residual_offset is met at every corner, 0.975 mV at worst in the last sign-off run on the extracted slice (README). Before the seventh bit, the 31 to 32 step ran from -0.78 to +3.53 mV with the 0.42/0.15 um unit, and slice_cal missed residual_offset at tt (3.025 mV), and from 0.125 to 3.975 mV with the 0.6/0.21 um unit (doc/notes/slice-trim-unit-mismatch.md).
    * - S3
      - Calibration can finish before the bias current settles after power-up.
      - margin
-     - rst_n must stay low for at least 5 us after VDD reaches 90 % of its level. The datasheet states this, and a whole-converter run checks it.
-     - ``review-s3`` (adc_vdd_ramp, tt) ramps VDD in 1 us and releases rst_n 5 us after it reaches 90 %. With the merged units it ran (1884 s of CPU): 0 code faults, DNL 0.1024 LSB, calibration 0.265 us after release, 1.519 mA, the same as adc_ramp at tt. Two earlier runs gave no figure (stopped by the out-of-memory killer once, and once by hand to free memory). The run is now the project's row powerup_function in signoff/adc.toml. bias_start reads at most 0.1 us at every corner.
+     - rst_n must stay low for at least 1 us after VDD reaches 90 % of its level, about ten times the measured start-up of the reference (R21). The datasheet states this, and the project's row powerup_function checks it in sign-off.
+     - ``review-s3`` (adc_vdd_ramp at tt on the drawn slice, bias reference and clock buffer with the ladder's schematic, the bench of the row powerup_function). VDD ramps in 1 us and rst_n is released 1 us after VDD reaches 90 %, mid-cycle at 1.905 us. The converter calibrates in 0.285 us after release and converts the staircase of 2.5 mV steps with 0 code faults at 1.686 mA, in 886 s of CPU. Its DNL of 0.125 LSB is read at the staircase's resolution of 0.2 LSB and is not a row. Every slice ends on pattern 1000011 (value 35), where adc_ramp's own calibration at tt ends on 1010000 (value 40, review/convergence_start.txt), a difference of the kind R23 describes. The last sign-off run read 0 code faults on this row, and bias_start at most 0.099 us on the drawn reference at every corner (README).
    * - S4
      - The start-up figure passes a reference that never starts, since the band is centred on the final value.
      - blocking
@@ -139,7 +139,7 @@ The build that met every transistor row on the schematic was read against the sp
      - slice_decide, slice_noise, slice_op and clk_to_q fed nbias from a behavioural current, which ignored the resistor corner.
      - serious
      - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing in signoff/slice.toml, on the lowest and highest taps.
-     - ``review-r17`` and ``review-crossings``: on the schematic with the first nmos-input latch, decision 2.04 ns at slow, -40 C (0.58 ns at 125 C), 2.54 and 2.68 ns at ss with low resistors on the lowest and highest taps, against 3 ns. The drawn first-cut latch took 4.23 ns, so the latch was redesigned with a pmos lvt input pair and redrawn (doc/notes/slice-latch-drawn-speed.md). decision_time is judged on the drawn slice, bias reference and clock buffer in signoff/adc.toml and signoff/slice.toml, and decision_time_crossing in signoff/slice.toml, with their figures in the README.
+     - ``review-r17`` (slice_decide through signoff/adc.toml, lowest tap unless named, against 3 ns). On the drawn slice, bias reference and clock buffer the decision takes 1.72 and 2.22 ns at slow, -40 C and 125 C, and at slow_lowres 1.69 and 2.07 ns on the lowest tap and 1.68 and 2.05 ns on the highest. On the schematic it takes 0.81 and 1.07 ns at slow, and 0.80 and 1.00 ns on both taps at slow_lowres. The last sign-off run read 2.17 ns at slow, 125 C, before the flat extraction and the redrawn latch clock tracks (README). The first nmos-input latch took 2.04 ns on the schematic and 4.23 ns drawn, so the latch was redesigned with a pmos lvt input pair (doc/notes/slice-latch-drawn-speed.md).
    * - R18
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
      - high
@@ -165,3 +165,93 @@ The build that met every transistor row on the schematic was read against the sp
      - margin
      - report_power on the routed logic with its parasitics and the activity of the power testbench (calibration, then 512 conversions), and a clock gate (sky130_fd_sc_hd__dlclkp_1) that stops the 181 search registers after cal_done.
      - ``review-r22``: in conversion 0.30, 0.26 and 0.36 mA at tt, slow and fast (0.54, 0.41 and 0.69 mW), 1.06 mA at tt before the gate; with the analog 1.68 mA at tt the sum is 1.98 mA against 2.5 mA. During the 0.285 us of calibration the logic draws 1.27 mA at tt. The flow still meets setup and hold with the gate (README).
+
+Review after the second build
+-----------------------------
+
+The second build was reviewed in turn: the drawn slice, bias reference and clock buffer, the converter simulated from their extractions, the model, its agreement bench and the trim's temperature split. The review read the netlists, layout scripts, extracted netlists, benches, measurement code and records, and ran single slices and whole converters at tt with tighter integration. The plan revised after it was then read once more, which gave R33 to R37. Figures are from the extracted slice with the ladder's schematic unless they say schematic or model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R23
+     - adc_ramp, adc_vdd_ramp and the agreement bench ran ``tran 2.5n`` with no step bound, so ngspice could take steps of 2.5 ns. One slice at tt with code 64, decided in 0.25 mV steps about its threshold, gave mixed decisions from -4.5 to +4 mV with that setting and one clean crossing with a 50 ps bound. With three more slices on the clock the band was about +-2.3 mV. In the converter a 100 ps bound moved six of the fifteen transitions by one ramp step (DNL 0.1024 against 0.1111 LSB). The runs printed no codes, so integration error and a calibration ending on the neighbouring code could not be told apart, and the band is close to the agreement's limit of about 2.8 mV.
+     - serious
+     - The converter benches print the trim patterns they hold (benches/adc_trim_print.inc). Convergence is judged at fixed codes loaded through trim_load, and each converter bench takes the cheapest integration setting whose transitions agree with a tighter reference (R33). The setting and its reason stand beside the bench's tran line.
+     - ``review-convergence`` (review/converter.toml, meas/convergence.py): the converter at tt, slow and fast at the codes of adc_ramp's own calibration (``review-convergence-start``, review/convergence_start.txt), under the benches' setting, three bounded settings and the reference, with slice_stair on one slice at tt. The record is doc/review/review-convergence.txt. Until it names their setting, adc_ramp and adc_vdd_ramp run ``tran 2.5n`` with no step bound, and the agreement bench bounds its step at 100 ps.
+   * - R24
+     - The last sign-off run took 6914 s of CI's 7200 s, with a review run sharing the machine. The spec runs alone hold about 23,300 s of CPU, 14,854 s of it in the twelve adc_ramp runs. One adc_ramp run at tt spent 888 of its 1253 s loading devices, and a quarter of its time points were rejected. A machine with fewer cores, or one more bench, would put CI past its limit, and no submission could land.
+     - serious
+     - The cost of a whole-converter run is cut without moving its figures. The simulated slice drops its dummies and zero capacitors and moves couplings under 0.1 fF to ground on both nets, except those of the latch clocks and outputs into the latch and preamplifier. The integration setting comes from R23's record, the stimuli lose needless breakpoints and the staircase spans only the transitions. The search, model and power-up runs are shortened and the longest runs start first. The aim is 30 minutes of CI on 8 cores.
+     - doc/review/review-prune-ramp.txt: one adc_ramp run at tt on the drawn slice of commit f6973b0 took 829 s of CPU with make extract's pruned netlist against 1113 s with every capacitor and dummy kept, both with 0 code faults, DNL 0.1024 LSB, calibration in 0.285 us and 1.685 mA, with about ten other runs sharing the machine. The rusage statistics of one adc_ramp run before and after the cuts, side by side, and the CI time on a clean clone: the record is doc/review/review-cost.txt. The README's CI time, 6914 s for commit 4ca1e0d, predates these cuts, and the CI time is listed in signoff/pending as ci_time.
+   * - R25
+     - layout/extract.tcl extracted the slice with the kit's device cells as subcells and wrote it with ``ext2spice hierarchy off``, which gave some devices their own terminal's area and others the whole node's total again. outn carried 10.44 um2 of n diffusion against 6.96 um2 on outp (6.96 um2 on both in signoff's flat extraction), and the latch tail, sp, s6p and s5p carried 40 to 140 % too much. The slice from this netlist decided about 1 mV away from the flat one. Every converter figure marked extracted came from it, and signoff's check of an extracted netlist cannot see it.
+     - serious
+     - extract.tcl flattens the slice before extracting, as signoff does, and every net of the schematic is labelled in the layout. The merge keeps the per-net junction totals (doc/notes/extract-junction-areas.md).
+     - ``review-r25`` (make extract's netlists against signoff's flat extraction, net by net): the merged netlist matches signoff's extraction on every net, within 0.0004 um2 on vdd. outp and outn carry 6.96 um2 of n diffusion each, and dn and dp, on and op, and each bank node and its complement carry equal areas. outp carries 0.174 um2 more p diffusion than outn, which is the half-step unit's drain. The simulated netlist drops 77 dummies (``review-prune``), so only vdd and vss carry less there. At tt, 27 C and trim value 36 the slice decided at 816.12 mV from the subcell extraction and at 815.07 mV from the flat one (doc/review/review-r26-history.txt).
+   * - R26
+     - clkb coupled 0.954 fF into op and 0.628 fF into on, and clk 0.184 against 0.132 fF, because on and op ran on separate tracks at different distances from clkb. The drawn slice then decided 3.75 mV above the schematic at tt, a systematic offset in every slice that the trim takes out of its range.
+     - high
+     - layout/slice.tcl draws clkb on the track between on and op, and the buffer inverters next to the regeneration pair (doc/notes/slice-latch-clock-coupling.md). ``make couplings`` prints the couplings of both clocks into both sides of the latch.
+     - ``review-r26`` (make extract's netlist, then slice_decide at tt, 27 C, trim value 36, lowest tap, no mismatch, drawn and schematic): clkb couples 0.859 and 0.816 fF into on and op and 1.905 and 1.923 fF into dn and dp, and clk 0.129 and 0.130 fF into on and op. The largest difference is 0.042 fF, within the 0.05 fF aim, and the pruned netlist gives the same (``review-prune``). The drawn slice decides at 810.58 mV against 811.32 mV on the schematic, 0.74 mV below it, where it decided 3.75 mV above it before the redraw (doc/review/review-r26-history.txt).
+   * - R27
+     - meas/agreement.py put each transition at the midpoint of the 1.25 mV ramp step at which the code changed, so every difference was a whole number of steps, and divided by the nominal 12.5 mV LSB, while the converter's LSB is 11.2 to 11.4 mV. A true difference of 2.4 mV (0.21 LSB) read 0.10, and one of 3.7 mV (0.33 LSB) read 0.20 and passed. The sign-off figure of 0.1 bounds the true error below 2.5 mV, so its verdict stands, but the bench could pass 0.33 LSB.
+     - high
+     - The agreement bench locates each transition of the transistors and the model in 0.25 mV steps about it, divides by the ladder's own LSB (R34), and prints the figure with its resolution (transition_resolution_lsb).
+     - tests/test_agreement.py passes known shifts of 2.4 and 3.7 mV through the bench's measurement and reads 0.21 and 0.33 LSB within the resolution (``python3 -m pytest tests/test_agreement.py``, 21 passed). The converter's figure with the new measurement comes from the agreement bench at tt, slow and fast (row model_agreement), which has not run since; the README's 0.1 LSB was read with the old one.
+   * - R28
+     - Halving the bottom ladder segment moves and narrows the window, and the -0.5 dBFS sine, which already overdrives the sagged window, clips harder (an ideal quantiser goes from 24.40 to 21.50 dB). A mid-ladder segment at double resistance gives 0.92 LSB of DNL and leaves SNDR at 24.09 dB, so sndr does not guard the ladder's linearity.
+     - medium
+     - None to the fault, which still fails sndr (R19). The DNL row, at most 0.5 LSB on the whole converter under mismatch, guards the ladder's linearity, and the datasheet is to say so.
+     - No run beyond the fault, which CI runs at every corner and which the last sign-off run caught at 21.12 to 21.78 dB (README). The mid-ladder figures are the ideal quantiser's, and no run of the project holds a mid-ladder fault. The datasheet does not yet say which row guards the ladder's linearity.
+   * - R29
+     - The datasheet describes supply_ma as the average over calibration and the ramp, while meas/adc_ramp.py averages from cal_done. The row judges the analog supply only, and the 1.98 mA with the logic is a sum in the README. The 2.95 mA given for calibration leaves out the current from VDD into the vin pin while vin is below the window (0.62 mA at tt, 1.08 mA at fast).
+     - medium
+     - The datasheet's text follows the code, the calibration current includes the vin pin, and the IP's total (analog plus routed logic at conversion activity) is given with the runs that make it.
+     - The datasheet's supply section (datasheet, "Supply current") is checked against the records it names. It still describes supply_ma as the average over calibration and the ramp, and gives about 2.95 mA in calibration without the vin pin's current.
+   * - R30
+     - R1, R3, R4 and R5 quoted records of circuits before the redundant bit and the pmos-input latch (R3's steps fitted 63 steps, not the 72-value trim), and R17 cited a record that did not exist. S2 said the redundant bit was not built, and S3 gave a 5 us wait where the bench uses 1 us. doc/notes/slice-trim-unit-mismatch.md cited a pending row that was not there, and the missed offset_span_stretch row and the CI-time aim were not in signoff/pending. The planted missing MSB unit is in the complement bank, and its patch named the code bank.
+     - medium
+     - Every results column from a record of the current circuit, rerun where needed, every missed stretch row and aim in signoff/pending, and the fault patch names the bank it cuts.
+     - ``review-r1``, ``review-r3``, ``review-r4``, ``review-r5``, ``review-r17`` and ``review-s3`` were rerun on the current circuit, and rows R1, R3 to R5, R17 and S3 quote their records. ``review-r4`` now prints the reference's summary figures, and ``review-r17`` runs the drawn slice and the schematic, on both taps at the crossing. S2 quotes ``review-s2`` of the 7-bit trim with the first nmos-input latch, which was not rerun. signoff/pending lists offset_span_stretch, tail_margin, ci_time and the ladder and core items not built yet, and doc/notes/slice-trim-unit-mismatch.md says what became of trim_msb_redundancy. tests/faults/slice_msb_unit.patch names the complement bank (xbankn).
+   * - R31
+     - benches/slice_search.sp, behind residual_offset and offset_drift, fed nbias and the clock without the fixture's load of the other fourteen slices, and the converter left q1 to q15 without the logic's input load. The clock edge at slow moved from 27.1 to 20.7 ps, which changed no figure.
+     - low
+     - benches/slice_search.sp includes benches/slice_fixture.inc. Each q of the converter carries 5 fF for a flop's input and its wire, in benches/adc_ramp_logic.inc and adc_load_logic.inc, typed out by scripts/gen_adc.py.
+     - Both are in the benches. No run compares the search's residual at tt with and without the fixture; the next sign-off run's residual_offset and offset_drift rows carry the fixture.
+   * - R32
+     - In conversion the native that joins each tap to inp has its gate at 0 V. With vin near 0 V its Vgs reaches 0 and it conducts: after calibration with vin at 0 V the converter draws 0.30 mA at tt and 0.52 mA at fast out of the ladder into the vin pin, the middle tap sags 47 and 75 mV, tap 1 falls below refn at fast and refp moves 14 mV. Every code is 0, which is right, but the reference pins, which a chip may share with other blocks, carry the disturbance, and vin's return into the window starts from a disturbed ladder.
+     - medium
+     - The tap path gets the isolation of the vin path: two natives in series with their midpoint held at VDD while cal is low, so that a leak into a low vin comes from the supply.
+     - ``review-r32``: the whole top's operating point in conversion with vin at 0 V and at VDD, every tap within 2 mV of its value with vin in the window, and the first codes after vin steps from 0 V into the window. The record is doc/review/review-r32.txt.
+   * - R33
+     - A criterion of one ramp step accepts a shift of up to 2.5 mV a transition (0.22 LSB), the size of R23's band and close to the agreement's limit, and the benches' ``tran 2.5n`` passes it against both a ten times tighter reltol and a 100 ps bound. "Four times tighter" was not defined.
+     - high
+     - Convergence is judged at fixed codes with the transitions located in 0.25 mV steps at tt, slow and fast, against a reference tighter in every option at once (step bound 50 ps, reltol 2.5e-4 and trtol 1.75, four times tighter than the defaults), and a setting is accepted within 0.5 mV of it. R23's single slice is rerun with the chosen setting and must read one clean crossing.
+     - ``review-convergence``, as in R23, with slice_stair deciding one slice of the converter in 0.25 mV steps about its threshold at the benches' setting, a 100 ps bound and a 50 ps bound. The record is doc/review/review-convergence.txt.
+   * - R34
+     - The agreement loads trim values 4 to 67, which pull the outer thresholds inward. At slow the end transitions are 856.8 and 951.5 mV, an LSB of 6.76 mV against the taps' 11.46 mV, so an LSB taken between the end transitions reads a true 2.4 mV as 0.36 LSB and fails falsely.
+     - high
+     - The LSB is the ladder's own, (tap15 - tap1)/14, from the same run's operating point (ladder_lsb in meas/agreement.py).
+     - tests/test_agreement.py takes the LSB from the end taps and, with the transitions pulled inward to about 6.8 mV apart and the taps 11.4 mV apart, reads the known shifts of 2.4 and 3.7 mV as 0.21 and 0.33 LSB (21 passed). The converter's figure comes from the next run of the agreement bench, as in R27.
+   * - R35
+     - The drawn slice is 25.62 um wide. Two slices 25.6 um apart break nwell.2a and hvi.5 along the whole edge in Magic's full DRC (wells 0.6 um apart against 1.27 um), still do at 26.3 um and are clean at 26.9 um. Eighteen ladder pitches then take about 484 um.
+     - high
+     - The pitch is set once from a DRC run of three abutted slices, with a wider pitch or merged edge wells, and the ladder strip and the core are sized from it.
+     - Not built yet. The core is not drawn, and it is listed in signoff/pending as core_layout, core_lvs, core_extraction and core_lef.
+   * - R36
+     - tests/faults/ladder_segment.patch edits analog/ladder.sp only, and the model bench takes the ladder from signoff's netlist, which becomes the ladder's extraction once it is drawn. The fault would then leave sndr unmoved.
+     - high
+     - The patch also removes the units in the ladder's layout script, and the fault builds the layout before its run, as the latch tail fault does.
+     - Not built yet. The ladder is not drawn, so the fault still acts on the schematic that the converter rows simulate. It is listed in signoff/pending as ladder_layout and fault_ladder_layout.
+   * - R37
+     - doc/notes/top-port-limit.md puts ngspice 45's limit at about 98 subcircuit ports. A test subcircuit of 127 ports was joined whole. A port was lost only where its node had the name of a .param (vdd, which signoff defines) and stood at position 100 or later on the instance line, so a core planned around the count can still lose its supply.
+     - medium
+     - The core's ports are ordered with vdd and vss first, and the core is signed off in its own configuration with its own merged extraction. signoff/adc.toml keeps the leaf blocks, since a listed parent would hide the slice's layout from the single-slice rows, and takes its top-level wire loads from the core's extraction less what each slice's extraction holds. The note is corrected once a port test deck confirms the rule.
+     - Not built yet. A port test deck and the core's sign-off run are to cover it, and the items are listed in signoff/pending as core_row, top_wire_loads and top_port_note.
