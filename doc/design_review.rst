@@ -41,7 +41,7 @@ First review
      - q moves 0.2 to 0.3 ns after the rising edge at ff, 1.98 V, 125 C, so sampling on that edge races the clock tree.
      - margin
      - The logic samples q on the falling edge of CLK. The flow constrains q from 0.2 ns to 3 ns after the rising edge.
-     - ``review-r5`` (clk_to_q on the schematic slice with the pmos-input latch, the bias block and the clock buffer, from the latch clock's rising edge). q moves 0.49 to 0.52 ns after the edge at fast with 50 mV of overdrive (0.60 to 0.63 ns with 1 mV), and 0.77 to 0.81 ns at slow with 1 mV, inside the 0.2 to 3 ns window of the flow. On the drawn slice the decision at 1 mV takes up to 2.22 ns at slow, 125 C (``review-r17``).
+     - ``review-r5`` (clk_to_q on the schematic slice with the pmos-input latch, the bias block and the clock buffer, from the latch clock's rising edge). q moves 0.49 to 0.52 ns after the edge at fast with 50 mV of overdrive (0.60 to 0.63 ns with 1 mV), and 0.77 to 0.81 ns at slow with 1 mV, inside the 0.2 to 3 ns window of the flow. On the drawn slice q moves at most 2.22 ns after the latch clock edge with 1 mV, 2.65 ns after the clock pin's, at slow, 125 C (``review-r17``), also inside the window.
    * - R6
      - Measured from the 90 % crossing, the start-up time on a 20 us ramp is negative.
      - blocking
@@ -189,7 +189,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - The last sign-off run took 6914 s of CI's 7200 s, with a review run sharing the machine. The spec runs alone hold about 23,300 s of CPU, 14,854 s of it in the twelve adc_ramp runs. One adc_ramp run at tt spent 888 of its 1253 s loading devices, and a quarter of its time points were rejected. A machine with fewer cores, or one more bench, would put CI past its limit, and no submission could land.
      - serious
      - The cost of a whole-converter run is cut without moving its figures. The simulated slice drops its dummies and zero capacitors and moves couplings under 0.1 fF to ground on both nets, except those of the latch clocks and outputs into the latch and preamplifier. The integration setting comes from R23's record, the stimuli lose needless breakpoints and the staircase spans only the transitions. The search, model and power-up runs are shortened and the longest runs start first. The aim is 30 minutes of CI on 8 cores.
-     - doc/review/review-prune-ramp.txt: one adc_ramp run at tt on the drawn slice of commit f6973b0 took 829 s of CPU with make extract's pruned netlist against 1113 s with every capacitor and dummy kept, both with 0 code faults, DNL 0.1024 LSB, calibration in 0.285 us and 1.685 mA, with about ten other runs sharing the machine. The rusage statistics of one adc_ramp run before and after the cuts, side by side, and the CI time on a clean clone: the record is doc/review/review-cost.txt. The README's CI time, 6914 s for commit 4ca1e0d, predates these cuts, and the CI time is listed in signoff/pending as ci_time.
+     - doc/review/review-prune-ramp.txt: one adc_ramp run at tt on the drawn slice of commit f6973b0 took 829 s of CPU with make extract's pruned netlist against 1113 s with every capacitor and dummy kept, both with 0 code faults, DNL 0.1024 LSB, calibration in 0.285 us and 1.685 mA, with about ten other runs sharing the machine. The cost record gives the rusage statistics of one adc_ramp run before and after the cuts side by side, and the CI time of a clean clone. The record is doc/review/review-cost.txt. The README's CI time, 6914 s for commit 4ca1e0d, predates these cuts, and the CI time is listed in signoff/pending as ci_time.
    * - R25
      - layout/extract.tcl extracted the slice with the kit's device cells as subcells and wrote it with ``ext2spice hierarchy off``, which gave some devices their own terminal's area and others the whole node's total again. outn carried 10.44 um2 of n diffusion against 6.96 um2 on outp (6.96 um2 on both in signoff's flat extraction), and the latch tail, sp, s6p and s5p carried 40 to 140 % too much. The slice from this netlist decided about 1 mV away from the flat one. Every converter figure marked extracted came from it, and signoff's check of an extracted netlist cannot see it.
      - serious
@@ -229,7 +229,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - In conversion the native that joins each tap to inp has its gate at 0 V. With vin near 0 V its Vgs reaches 0 and it conducts: after calibration with vin at 0 V the converter draws 0.30 mA at tt and 0.52 mA at fast out of the ladder into the vin pin, the middle tap sags 47 and 75 mV, tap 1 falls below refn at fast and refp moves 14 mV. Every code is 0, which is right, but the reference pins, which a chip may share with other blocks, carry the disturbance, and vin's return into the window starts from a disturbed ladder.
      - medium
      - The tap path gets the isolation of the vin path: two natives in series with their midpoint held at VDD while cal is low, so that a leak into a low vin comes from the supply.
-     - ``review-r32``: the whole top's operating point in conversion with vin at 0 V and at VDD, every tap within 2 mV of its value with vin in the window, and the first codes after vin steps from 0 V into the window. The record is doc/review/review-r32.txt.
+     - ``review-r32`` runs the whole top's operating point in conversion with vin at 0 V and at VDD, against every tap within 2 mV of its value with vin in the window, and the first codes after vin steps from 0 V into the window. The record is doc/review/review-r32.txt.
    * - R33
      - A criterion of one ramp step accepts a shift of up to 2.5 mV a transition (0.22 LSB), the size of R23's band and close to the agreement's limit, and the benches' ``tran 2.5n`` passes it against both a ten times tighter reltol and a 100 ps bound. "Four times tighter" was not defined.
      - high
