@@ -104,7 +104,7 @@ Second review
      - Going from code 31 to 32 exchanges the whole switched width in both banks, so that step carries about 2.5 mV of random error, and an offset inside the gap stays untrimmed.
      - blocking for a few percent of slices
      - A redundant seventh bit of weight 8, built with R18. Each bank carries 32, 16, 8, 8, 4, 2 and 1 units, so after each of the first three decisions the bits still to come exceed its weight by 7 units and recover the error of its exchange (doc/notes/slice-trim-redundant-bit.md).
-     - ``review-s2`` (slice_msb_step at tt, schematic, 16 samples, with the 7-bit trim and the first nmos-input latch, not rerun since the pmos-input latch). The step across bit 6 runs from -1.675 to 3.975 mV (sigma 1.33 mV), across bit 5 from -0.525 to 4.175 mV and across bit 4 from -0.075 to 3.075 mV, against 1.175 to 1.925 mV for the one-unit step. Each lies well inside the 7 units below it. On nominal devices the three steps are 1.525, 1.575 and 1.575 mV and the one-unit step 1.475 mV. residual_offset is met at every corner, 0.975 mV at worst in the last sign-off run on the extracted slice (README). Before the seventh bit, the 31 to 32 step ran from -0.78 to +3.53 mV with the 0.42/0.15 um unit, and slice_cal missed residual_offset at tt (3.025 mV), and from 0.125 to 3.975 mV with the 0.6/0.21 um unit (doc/notes/slice-trim-unit-mismatch.md).
+     - ``review-s2`` (slice_msb_step at tt on the schematic slice with the bias block and the clock buffer, nominal and 16 samples). Under mismatch the step across bit 6 runs from -1.475 to 3.125 mV (sigma 1.08 mV), across bit 5 from -0.575 to 3.275 mV (sigma 0.96 mV) and across bit 4 from -0.175 to 2.475 mV (sigma 0.67 mV), against 0.825 to 1.425 mV (sigma 0.18 mV) for the one-unit step. The largest error of an exchange, 2.55 mV, lies well inside the 7 units below it. On nominal devices the three steps are 1.175, 1.125 and 0.975 mV and the one-unit step 0.975 mV. residual_offset is met at every corner, 0.975 mV at worst in the last sign-off run on the extracted slice (README). Before the seventh bit, the 31 to 32 step ran from -0.78 to +3.53 mV with the 0.42/0.15 um unit, and slice_cal missed residual_offset at tt (3.025 mV), and from 0.125 to 3.975 mV with the 0.6/0.21 um unit (doc/notes/slice-trim-unit-mismatch.md).
    * - S3
      - Calibration can finish before the bias current settles after power-up.
      - margin
@@ -144,7 +144,7 @@ The build that met every transistor row on the schematic was read against the sp
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.
      - high
      - Seven bits a bank with weights 32, 16, 8, 8, 4, 2, 1, a 7-bit search from the reset pattern 1000000, range flags at 0000000 and 1111111, and co-simulation ports of CHANNELS bits, one a bit position (logic/README.md, doc/notes/slice-trim-redundant-bit.md).
-     - ``review-r7`` (logic-check): 0 failures at both widths, including the wrapper bench that walks a one and a zero through every trim bit; 164 failures with the planted polarity fault. ``review-s2``: the steps across the first three decisions at tt over 16 samples run from -1.675 to 3.975 mV (bit 6), -0.525 to 4.175 mV (bit 5) and -0.075 to 3.075 mV (bit 4), all within the 7 units of redundancy below them. slice_cal over 16 samples: at most 0.825, 0.875 and 1.025 mV at tt, slow and fast. ``review-cal128`` (slice_cal at tt, 128 other samples): at most 1.325 mV, signed residual sigma 0.53 mV.
+     - ``review-r7`` (logic-check): 0 failures at both widths, including the wrapper bench that walks a one and a zero through every trim bit; 164 failures with the planted polarity fault. ``review-s2`` (schematic, tt, 16 samples): the steps across the first three decisions run from -1.475 to 3.125 mV (bit 6), -0.575 to 3.275 mV (bit 5) and -0.175 to 2.475 mV (bit 4), all within the 7 units of redundancy below them. slice_cal over 16 samples: at most 0.825, 0.875 and 1.025 mV at tt, slow and fast. ``review-cal128`` (slice_cal at tt, 128 other samples): at most 1.325 mV, signed residual sigma 0.53 mV.
    * - R19
      - A ladder segment with half its units fails sndr only near the ladder ends.
      - medium
@@ -219,7 +219,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - R1, R3, R4 and R5 quoted records of circuits before the redundant bit and the pmos-input latch (R3's steps fitted 63 steps, not the 72-value trim), and R17 cited a record that did not exist. S2 said the redundant bit was not built, and S3 gave a 5 us wait where the bench uses 1 us. doc/notes/slice-trim-unit-mismatch.md cited a pending row that was not there, and the missed offset_span_stretch row and the CI-time aim were not in signoff/pending. The planted missing MSB unit is in the complement bank, and its patch named the code bank.
      - medium
      - Every results column from a record of the current circuit, rerun where needed, every missed stretch row and aim in signoff/pending, and the fault patch names the bank it cuts.
-     - ``review-r1``, ``review-r3``, ``review-r4``, ``review-r5``, ``review-r17`` and ``review-s3`` were rerun on the current circuit, and rows R1, R3 to R5, R17 and S3 quote their records. ``review-r4`` now prints the reference's summary figures, and ``review-r17`` runs the drawn slice and the schematic, on both taps at the crossing. S2 quotes ``review-s2`` of the 7-bit trim with the first nmos-input latch, which was not rerun. signoff/pending lists offset_span_stretch, tail_margin, ci_time and the ladder and core items not built yet, and doc/notes/slice-trim-unit-mismatch.md says what became of trim_msb_redundancy. tests/faults/slice_msb_unit.patch names the complement bank (xbankn).
+     - ``review-r1``, ``review-r3``, ``review-r4``, ``review-r5``, ``review-r17``, ``review-s2`` and ``review-s3`` were rerun on the current circuit, and rows R1, R3 to R5, R17, R18, S2 and S3 quote their records. ``review-r4`` now prints the reference's summary figures, and ``review-r17`` runs the drawn slice and the schematic, on both taps at the crossing. signoff/pending lists offset_span_stretch, tail_margin, ci_time and the ladder and core items not built yet, and doc/notes/slice-trim-unit-mismatch.md says what became of trim_msb_redundancy. tests/faults/slice_msb_unit.patch names the complement bank (xbankn).
    * - R31
      - benches/slice_search.sp, behind residual_offset and offset_drift, fed nbias and the clock without the fixture's load of the other fourteen slices, and the converter left q1 to q15 without the logic's input load. The clock edge at slow moved from 27.1 to 20.7 ps, which changed no figure.
      - low
