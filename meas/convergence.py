@@ -59,8 +59,16 @@ def read_start(path, corner):
 
 
 def code_faults(levels, codes, transitions):
-    """Levels whose output code is not the count of the run's own transitions below them."""
-    return sum(1 for level, code in zip(levels, codes) if code != sum(1 for t in transitions if t < level))
+    """Levels whose output code lies outside the codes of a level half an LSB either side, with the
+    run's own transitions and LSB, as adc_ramp counts them; a comparator that dithers over a fraction
+    of an LSB makes no fault."""
+    lsb = (transitions[-1] - transitions[0]) / (len(transitions) - 1)
+
+    def code(level):
+        return sum(1 for threshold in transitions if threshold < level)
+
+    return sum(1 for level, value in zip(levels, codes)
+               if not code(level - lsb / 2) <= value <= code(level + lsb / 2))
 
 
 def dnl(transitions):
@@ -118,6 +126,7 @@ def main(argv=None):
         print("dnl by code (LSB): " + " ".join(f"{value:+.3f}" for value in values))
         print(f"dnl_lsb = {max(abs(value) for value in values):.4f}")
         print(f"code_faults = {code_faults(levels, codes, transitions)}")
+    print("codes by level: " + " ".join(str(code) for code in codes))
     print(f"supply_ma = {supply * 1e3:.4f}")
     for name, value in statistics.items():
         print(f"{name} = {value:g}")

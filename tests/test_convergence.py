@@ -34,10 +34,12 @@ def test_dnl_of_a_shifted_transition():
     assert values[4] == pytest.approx(-0.4)
 
 
-def test_code_faults_count_bubbles_only():
+def test_code_faults_allow_half_an_lsb_either_side():
     transitions = [0.81 + 0.01 * k for k in range(15)]
     levels = [0.805 + 0.01 * k for k in range(16)]
     codes = list(range(16))
     assert convergence.code_faults(levels, codes, transitions) == 0
-    codes[5], codes[9] = 6, 3
+    near = [0.8099, 0.8101]
+    assert convergence.code_faults(near, [1, 0], transitions) == 0
+    codes[5], codes[9] = 7, 3
     assert convergence.code_faults(levels, codes, transitions) == 2
