@@ -12,7 +12,7 @@ import agreement  # noqa: E402
 import model_bench  # noqa: E402
 from model_bench import SLICES, BenchError  # noqa: E402
 
-HALF_WIDTH_V = 1e-3
+HALF_WIDTH_V = 1.25e-3
 
 # the converter benches' former setting, candidates (the benches now take bound_150p_bypass), then
 # the reference, tighter in every option

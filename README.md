@@ -146,7 +146,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | bias_start | deck, post script meas/startup.py | startup_us |
 | model | command, meas/model_bench.py with the ladder, slice, bias and clock | the model's parameters from block simulations at the corner (ladder taps behind 50 ohm, the preamplifier's DC balance at every trim value, the thresholds the latch decides at three values, slice_noise's .noise, 32 seeded draws of the kit's mismatch), then the model in Icarus: end transitions of a ramp and sndr_db of a -0.5 dBFS sine of 123 cycles in 4096 samples |
 | agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load; the transistors' transitions located by a 1.25 mV staircase, then in 0.25 mV steps across the step where each comparator turned, against the model's exact thresholds, divided by the ladder's own LSB (tap15 - tap1) / 14 from the same run; transition_resolution_lsb is half the fine step in LSB |
-| converge | command (review/converter.toml), meas/convergence.py | the converter at the codes of its own calibration under one integration setting a run, every transition located in 0.25 mV steps across a 2 mV window, with DNL, code faults, supply and ngspice's run statistics |
+| converge | command (review/converter.toml), meas/convergence.py | the converter at the codes of its own calibration under one integration setting a run, every transition located in 0.25 mV steps across a 2.5 mV window, with DNL, code faults, supply and ngspice's run statistics |
 | slice_stair | deck (review/converter.toml) | one slice of the converter on the lowest tap, 41 decisions in 0.25 mV steps about its threshold under the converter benches' former setting, their present one, a 100 ps bound and the reference |
 | logic | command, Icarus | failures, unknown_outputs |
 | flow | command, OpenROAD, reports read by meas/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |

@@ -169,11 +169,11 @@ The parameters at each corner, from model/params (the model bench's runs that `m
 | Ladder, sum of the 16 segments | ohm | 999.7 | 1105.8 | 902.6 |
 | Ladder, bottom and top segments | ohm | 62.48 / 62.48 | 69.11 / 69.11 | 56.41 / 56.41 |
 | Tap 1 and tap 15, 0.8 and 1.0 V behind 50 ohm | V | 0.8205 / 0.9795 | 0.8198 / 0.9802 | 0.8212 / 0.9788 |
-| Balance at code value 0 and 71, conversion | mV | +47.02 / -38.72 | +41.56 / -33.32 | +55.15 / -46.06 |
-| Balance at code value 35, calibration and conversion | mV | +5.386 / +4.806 | +5.187 / +4.682 | +6.082 / +5.357 |
-| Smallest and largest step of the balance | mV | 1.153 / 1.319 | 1.004 / 1.147 | 1.354 / 1.556 |
-| Input-referred noise (noise_rms) | uV rms | 218.5 | 186.6 | 258.0 |
-| Raw offset spread (offset_sigma) | mV | 2.925 | 2.970 | 2.879 |
+| Balance at code value 0 and 71, conversion | mV | +41.41 / -44.21 | +36.11 / -38.71 | +48.86 / -52.18 |
+| Balance at code value 35, calibration and conversion | mV | -0.165 / -0.744 | -0.231 / -0.735 | -0.167 / -0.847 |
+| Smallest and largest step of the balance | mV | 1.151 / 1.317 | 1.003 / 1.146 | 1.352 / 1.553 |
+| Input-referred noise (noise_rms) | uV rms | 220.0 | 186.8 | 261.6 |
+| Raw offset spread (offset_sigma) | mV | 3.009 | 3.061 | 2.952 |
 
 <!-- end of the generated table -->
 
