@@ -184,7 +184,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - adc_ramp, adc_vdd_ramp and the agreement bench ran ``tran 2.5n`` with no step bound, so ngspice could take steps of 2.5 ns. One slice at tt with code 64, decided in 0.25 mV steps about its threshold, gave mixed decisions from -4.5 to +4 mV with that setting and one clean crossing with a 50 ps bound. With three more slices on the clock the band was about +-2.3 mV. In the converter a 100 ps bound moved six of the fifteen transitions by one ramp step (DNL 0.1024 against 0.1111 LSB). The runs printed no codes, so integration error and a calibration ending on the neighbouring code could not be told apart, and the band is close to the agreement's limit of about 2.8 mV.
      - serious
      - The converter benches print the trim patterns they hold (benches/adc_trim_print.inc). Convergence is judged at fixed codes loaded through trim_load, and each converter bench takes the cheapest integration setting whose transitions agree with a tighter reference (R33). The setting and its reason stand beside the bench's tran line.
-     - ``review-convergence`` (review/converter.toml, meas/convergence.py): the converter at tt, slow and fast at the codes of adc_ramp's own calibration (``review-convergence-start``, review/convergence_start.txt), under the benches' setting, three bounded settings and the reference, with slice_stair on one slice at tt. The record is doc/review/review-convergence.txt. Until it names their setting, adc_ramp and adc_vdd_ramp run ``tran 2.5n`` with no step bound, and the agreement bench bounds its step at 100 ps.
+     - ``review-convergence`` (review/converter.toml, meas/convergence.py, the extracted slice, bias and clock with the ladder's schematic): the converter at the codes of its own calibration (``review-convergence-start``, review/convergence_start.txt), every transition read in 0.25 mV steps across its window. On the slice of commit c793916, five settings at tt and slow (doc/review/review-convergence-settings.txt): no bound, 100 ps, 100 ps with bypass and 150 ps with bypass all within 0.25 mV of the reference on all fifteen transitions. On the current slice at tt, slow and fast (doc/review/review-convergence.txt): no bound reproduces the reference's decisions bit for bit, and 150 ps with bypass stays within 0.25 mV. The lone slice (slice_stair, tt) wanders over about +-4 mV with no bound and reads the reference's own decisions with 150 ps and bypass. adc_ramp, adc_vdd_ramp and the agreement bench now take 150 ps with bypass, at about a fifth more iterations than no bound (doc/notes/converter-integration-setting.md). The reference itself dithers over one or two 0.25 mV steps on up to twelve windows, a history effect of the circuit, so a transition is read from the count of 0 decisions in its window.
    * - R24
      - The last sign-off run took 6914 s of CI's 7200 s, with a review run sharing the machine. The spec runs alone hold about 23,300 s of CPU, 14,854 s of it in the twelve adc_ramp runs. One adc_ramp run at tt spent 888 of its 1253 s loading devices, and a quarter of its time points were rejected. A machine with fewer cores, or one more bench, would put CI past its limit, and no submission could land.
      - serious
@@ -234,7 +234,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - A criterion of one ramp step accepts a shift of up to 2.5 mV a transition (0.22 LSB), the size of R23's band and close to the agreement's limit, and the benches' ``tran 2.5n`` passes it against both a ten times tighter reltol and a 100 ps bound. "Four times tighter" was not defined.
      - high
      - Convergence is judged at fixed codes with the transitions located in 0.25 mV steps at tt, slow and fast, against a reference tighter in every option at once (step bound 50 ps, reltol 2.5e-4 and trtol 1.75, four times tighter than the defaults), and a setting is accepted within 0.5 mV of it. R23's single slice is rerun with the chosen setting and must read one clean crossing.
-     - ``review-convergence``, as in R23, with slice_stair deciding one slice of the converter in 0.25 mV steps about its threshold at the benches' setting, a 100 ps bound and a 50 ps bound. The record is doc/review/review-convergence.txt.
+     - ``review-convergence``, as in R23. Every setting tried stays within 0.25 mV of the reference at fixed codes, against the 0.5 mV criterion. On the lone slice the reference dithers over one 0.25 mV step at its crossing (00000000000000000001011111...), and the benches' setting reads exactly that, where no bound wanders over about +-4 mV. A 100 ps bound alone reads 000...0111...1 there. The search bench keeps its own bound at 100 ps, which holds the codes of a 50 ps bound and their residuals within one 0.05 mV step over four samples at tt (review-convergence-settings.txt).
    * - R34
      - The agreement loads trim values 4 to 67, which pull the outer thresholds inward. At slow the end transitions are 856.8 and 951.5 mV, an LSB of 6.76 mV against the taps' 11.46 mV, so an LSB taken between the end transitions reads a true 2.4 mV as 0.36 LSB and fails falsely.
      - high

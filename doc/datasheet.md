@@ -41,7 +41,7 @@ Calibration starts at the release of rst_n and needs no input. Each slice trims 
 
 cal rises at the third clock edge after release and switches every slice's positive input to its own tap. The reset pattern 1000000 already has bit 6 on trial. Each bit is held one cycle for the preamplifier to settle and decided by the slice's latch, on one decision for bits 6 to 2, three for bit 1 and five for bit 0. A bit is cleared when the majority of its decisions is 1. cal falls at edge 25, and cal_done rises at edge 29 (0.285 us at 100 MHz in adc_ramp at every corner). code[3:0] is held at 0 until then. After cal_done a clock gate stops the 181 registers of the search until the next reset or trim_load.
 
-A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim moves a slice's threshold from +47.0 mV at value 0 to -38.7 mV at value 71 at tt, +41.6 to -33.3 mV at slow and +55.1 to -46.1 mV at fast (model bench on the extracted slice, thresholds the latch decides, which carry the latch's systematic offset of about +4.8 mV). The raw offset from the kit's mismatch of the preamplifier is 2.9 to 3.0 mV sigma (the same runs, 32 draws).
+A search that ends at the pattern 0000000 or 1111111 keeps it and sets the slice's range_flag, since its offset is then beyond the trim range. The trim moves a slice's threshold from +41.4 mV at value 0 to -44.2 mV at value 71 at tt, +36.1 to -38.7 mV at slow and +48.9 to -52.2 mV at fast (`make model-params` on the extracted slice, thresholds the latch decides, which carry the latch's systematic offset of about -0.75 mV). The raw offset from the kit's mismatch of the preamplifier is 2.9 to 3.0 mV sigma (the same runs, 32 draws).
 
 trim_load with rst_n low loads trim_in at reset release in place of the search, for example codes read back at one temperature. The agreement bench uses it to load the same codes into the transistors and the model.
 
@@ -106,7 +106,7 @@ The model bench gives SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast
 
 ### DNL and its resolution
 
-DNL is taken from the transitions of a ramp in 1.25 mV steps, one a clock, with each transition at the midpoint of the step at which the code changes. A step is 0.1 LSB, so each transition is known to within 0.05 LSB and each code width, and its DNL, to within 0.1 LSB. The DNL row's 0.5 LSB limit is read with that resolution. The LSB is taken between the measured end transitions, so the gain error of the 50 ohm sources does not enter the DNL. The model's 65,536-sample histogram (below) resolves DNL without the ramp's step.
+DNL is taken from the transitions of a ramp in 1.25 mV steps, one a clock, with each transition at the midpoint of the step at which the code changes. A step is 0.1 LSB, so each transition is known to within 0.05 LSB and each code width, and its DNL, to within 0.1 LSB. The DNL row's 0.5 LSB limit is read with that resolution. The LSB is taken between the measured end transitions, so the gain error of the 50 ohm sources does not enter the DNL. The model's 65,536-sample histogram (below) resolves DNL without the ramp's step. The DNL row is the one that guards the ladder's linearity. A segment with half its units at the bottom of the ladder reaches the sndr row (the planted fault) mainly by narrowing the window, which the -0.5 dBFS sine then overdrives further, while the same slip in the middle of the ladder would move DNL far more than SNDR.
 
 ### Input-referred noise
 
@@ -158,7 +158,7 @@ model/adc_model.sv is the converter as fifteen comparators around the converter'
 
 where the tap follows from refp and refn through the ladder's segment resistances and the reference sources' resistance, balance is the input difference at which the slice switches at its trim value in calibration or in conversion, offset is a seeded draw of the raw offset, and noise a seeded draw at every decision. Its parameters are read from a file (PARAMS), one per corner in model/params, written by the model bench. model/README.md gives the file format and the model's testbenches.
 
-The model bench takes every parameter from block simulations at the corner, in the same run: the segment resistances from the ladder's operating point behind the 50 ohm sources, the balance at every value from DC sweeps of the extracted slice's preamplifier, placed on the line through the thresholds that the slice's latch decides at values 4, 35 and 67 (slice_search's staircases), the noise from slice_noise's .noise, and the raw offset's spread from the preamplifier's balance at mid-scale over 32 seeded draws of the kit's mismatch. The latch moves every threshold by about +4.8 mV and takes about 5 % off the trim against the DC balance, which the line carries into the model (doc/notes/model-latch-offset.md). The raw offset's spread leaves out the latch's own mismatch, which is 4.96 mV sigma at the input at tt on the schematic ("Trim temperature law"), so the model draws about half of the raw spread of about 5.8 mV; this is listed in signoff/pending. SNDR and the agreement do not depend on it, since calibration removes the raw offset and the agreement bench loads fixed codes.
+The model bench takes every parameter from block simulations at the corner, in the same run: the segment resistances from the ladder's operating point behind the 50 ohm sources, the balance at every value from DC sweeps of the extracted slice's preamplifier, placed on the line through the thresholds that the slice's latch decides at values 4, 35 and 67 (slice_search's staircases), the noise from slice_noise's .noise, and the raw offset's spread from the preamplifier's balance at mid-scale over 32 seeded draws of the kit's mismatch. The latch moves every threshold by about -0.75 mV and takes about 5 % off the trim against the DC balance, which the line carries into the model (doc/notes/model-latch-offset.md). Before the latch's clock tracks were drawn symmetric the shift was about +4.8 mV. The raw offset's spread leaves out the latch's own mismatch, which is 4.96 mV sigma at the input at tt on the schematic ("Trim temperature law"), so the model draws about half of the raw spread of about 5.8 mV; this is listed in signoff/pending. SNDR and the agreement do not depend on it, since calibration removes the raw offset and the agreement bench loads fixed codes.
 
 The parameters at each corner, from model/params (the model bench's runs that `make model-params` names in each file's header):
 
