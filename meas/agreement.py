@@ -14,6 +14,11 @@ from model_bench import SLICES, BenchError, figures  # noqa: E402
 
 STEP_V = 1.25e-3
 FINE_V = 0.25e-3
+# a comparator dithers over one or two fine steps about its crossing, so the fine window reads one step
+# beyond each end of the coarse step, and a window whose ends still do not hold 0 and 1 is read
+# again over WIDE_HALF_WIDTH_V
+FINE_HALF_WIDTH_V = 0.875e-3
+WIDE_HALF_WIDTH_V = 2.5e-3
 MARGIN_V = 8e-3
 LOW_VALUE = 4
 HIGH_VALUE = 67
@@ -231,15 +236,22 @@ def codes_and_supply(folder, levels, vdd):
     return codes, supply
 
 
-def window_decisions(windows, decisions):
-    """Split a staircase of windows laid end to end into each slice's own decisions in its window."""
-    if sum(len(window) for window in windows) != len(decisions[0]):
+def window_decisions(windows, decisions, slices=None):
+    """Split a staircase of windows laid end to end into each window's own decisions, those of the
+    slice it belongs to (slices, slice 1 as 0; by default window k is slice k)."""
+    slices = list(range(len(windows))) if slices is None else slices
+    if len(slices) != len(windows) or sum(len(window) for window in windows) != len(decisions[0]):
         raise BenchError("the windows and the staircase differ in length")
     own, first = [], 0
-    for k, window in enumerate(windows):
+    for k, window in zip(slices, windows):
         own.append(decisions[k][first:first + len(window)])
         first += len(window)
     return own
+
+
+def bracketed(reading):
+    """A window that reads 0 at its first level and 1 at its last."""
+    return bool(reading) and not reading[0] and reading[-1]
 
 
 def run_staircase(blocks, name, levels, patterns, tran):
@@ -323,10 +335,18 @@ def main(argv=None):
         levels = coarse_levels(model)
         decisions, _ = run_staircase(blocks, "coarse", levels, patterns, TRAN)
         coarse = [transition(levels, own) for own in decisions]
-        windows = fine_windows(coarse)
+        windows = fine_windows(coarse, FINE_HALF_WIDTH_V)
         decisions, _ = run_staircase(blocks, "fine", [level for window in windows for level in window],
                                      patterns, TRAN)
         own = window_decisions(windows, decisions)
+        again = [k for k, reading in enumerate(own) if not bracketed(reading)]
+        if again:
+            print("read again over a wider window: slices " + " ".join(str(k + 1) for k in again))
+            wide = fine_windows([coarse[k] for k in again], WIDE_HALF_WIDTH_V)
+            decisions, _ = run_staircase(blocks, "wide", [level for window in wide for level in window],
+                                         patterns, TRAN)
+            for k, window, reading in zip(again, wide, window_decisions(wide, decisions, again)):
+                windows[k], own[k] = window, reading
         transistor = [transition(window, reading) for window, reading in zip(windows, own)]
         for k, reading in enumerate(own, 1):
             print(f"slice {k:2d} fine decisions {''.join('1' if high else '0' for high in reading)}")

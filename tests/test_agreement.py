@@ -156,3 +156,24 @@ def test_window_decisions_take_each_slice_its_own_window():
 def test_window_decisions_length_mismatch_fails():
     with pytest.raises(BenchError):
         agreement.window_decisions([[0.1, 0.2]] * 15, [[True] * 29] * 15)
+
+
+def test_window_decisions_of_chosen_slices():
+    windows = [[0.1, 0.2], [0.3, 0.4, 0.5]]
+    decisions = [[k * 100 + m for m in range(5)] for k in range(15)]
+    own = agreement.window_decisions(windows, decisions, [4, 11])
+    assert own == [[400, 401], [1102, 1103, 1104]]
+
+
+@pytest.mark.parametrize("reading, expected", [([False, True], True), ([False, True, False], False),
+                                               ([True, False, True], False), ([], False)])
+def test_bracketed(reading, expected):
+    assert agreement.bracketed(reading) == expected
+
+
+def test_default_fine_window_reads_a_step_beyond_the_coarse_step():
+    window = agreement.fine_windows([0.9], agreement.FINE_HALF_WIDTH_V)[0]
+    assert len(window) == 8
+    assert window[1] == pytest.approx(0.9 - agreement.STEP_V / 2)
+    assert window[-2] == pytest.approx(0.9 + agreement.STEP_V / 2)
+    assert window[0] == pytest.approx(window[1] - agreement.FINE_V)
