@@ -33,10 +33,14 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn slice first, the short one; the converter's last line is the project's verdict
+# the drawn slice runs beside the converter, since its few short runs fit the converter's idle cores;
+# both logs are printed when both have ended, the converter's last, so its verdict is the last line
 signoff: all
-	$(SIGNOFF) run -j $(CORES) $(SLICE_CONFIG)
-	$(SIGNOFF) run -j $(CORES) $(CONFIG)
+	@mkdir -p build
+	$(SIGNOFF) run -j $(CORES) $(SLICE_CONFIG) > build/signoff-slice.log 2>&1 & slice=$$!; \
+	$(SIGNOFF) run -j $(CORES) $(CONFIG) > build/signoff-adc.log 2>&1; converter=$$?; \
+	wait $$slice; drawn=$$?; cat build/signoff-slice.log build/signoff-adc.log; \
+	test $$drawn -eq 0 && test $$converter -eq 0
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending

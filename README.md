@@ -114,7 +114,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
 | `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
 | `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
-| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml side by side, printing the converter's log last |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 | `make review-r22` | The routed logic's power at tt, slow and fast with the switching activity of a calibration and a conversion |

@@ -70,16 +70,18 @@ rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, an
 
 ## Supply current
 
-The macro's VDD feeds the analog blocks and the logic. The analog current is the supply_ma row, the average over an adc_ramp run (calibration and the ramp) on the extracted slice. The logic's current is report_power on the routed logic with its parasitics and the switching activity of the power testbench (calibration, then 512 conversions of a 2.93 MHz sine), at each corner's own supply (`make review-r22`, doc/review/review-r22.txt). Glitches are not counted, since the gates have no delay in that simulation; the combinational part is 11 % of the total at tt.
+The macro's VDD feeds the analog blocks and the logic. The analog figures come from adc_ramp on the extracted slice, bias reference and clock buffer with the ladder's schematic, in the sign-off run named in the README: supply_ma is the average VDD current from cal_done to the end of the ramp, that is in conversion, and cal_supply_ma the average from reset release to cal_done. During calibration vin sits at 0 V, so cal_supply_ma holds the current that the input switches' midpoint pull-ups source from VDD into the vin pin ("Input switches", 0.62 mA at tt). The logic's current is report_power on the routed logic with its parasitics and the switching activity of the power testbench (calibration, then 512 conversions of a 2.93 MHz sine), at each corner's own supply (`make review-r22`, doc/review/review-r22.txt). Glitches are not counted, since the gates have no delay in that simulation; the combinational part is 11 % of the total at tt.
 
 | | tt | slow | fast |
 |---|---|---|---|
-| Analog, adc_ramp (sign-off, extracted) | 1.68 mA | 1.60 mA | 1.78 mA |
+| Analog in conversion, supply_ma | 1.68 mA | 1.60 mA | 1.78 mA |
 | Logic in conversion | 0.30 mA | 0.26 mA | 0.36 mA |
-| Sum in conversion | 1.98 mA | 1.86 mA | 2.14 mA |
-| Logic during the 0.285 us of calibration | 1.27 mA | 1.09 mA | 1.45 mA |
+| The IP in conversion | 1.98 mA | 1.86 mA | 2.14 mA |
+| Analog during calibration, cal_supply_ma, vin at 0 V | 2.25 mA | 1.83 mA | 2.75 mA |
+| Logic during calibration | 1.27 mA | 1.09 mA | 1.45 mA |
+| The IP during calibration | 3.52 mA | 2.92 mA | 4.20 mA |
 
-The specification's limit of 2.5 mA at 100 MS/s at tt holds with 0.52 mA to spare. During calibration the logic runs all fifteen searches and the sum reaches about 2.95 mA at tt for 0.285 us after each reset. Before the clock gate the routed logic drew 1.06 mA at tt in conversion (`make review-r22` at an earlier commit), which would have put the sum at 2.74 mA.
+The supply_current row judges the analog current in conversion at tt against the specification's 2.5 mA, and the IP's total of 1.98 mA also stays within it. Calibration lasts 0.285 us after each reset. Before the clock gate the routed logic drew 1.06 mA at tt in conversion (`make review-r22` at an earlier commit), which would have put the IP's total at 2.74 mA.
 
 ## Electrical characteristics
 
@@ -90,19 +92,19 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | Resolution | | 4 bits | | | |
 | Conversion rate | | 100 MS/s | | | |
 | Window | at the 50 ohm sources | 0.8 to 1.0 V | | | |
-| Residual offset after calibration | 16 samples a corner | 0.975 mV | 2.5 mV | slice_cal | extracted |
-| Offset change with 27 C codes at -40 C and 125 C | 16 samples | 2.8 mV | 5 mV | slice_hold | extracted |
-| Offset span over -40 C to 125 C | 16 samples | 5.15 mV | 2 mV stretch, missed | slice_hold | extracted |
-| DNL | 1.25 mV ramp, 3 samples a corner | 0.132 LSB | 0.5 LSB | adc_ramp | extracted |
+| Residual offset after calibration | 16 samples a corner | 1.275 mV | 2.5 mV | slice_cal | extracted |
+| Offset change with 27 C codes at -40 C and 125 C | 16 samples | 2.85 mV | 5 mV | slice_hold | extracted |
+| Offset span over -40 C to 125 C | 16 samples | 5.35 mV | 2 mV stretch, missed | slice_hold | extracted |
+| DNL | 1.25 mV ramp, 3 samples a corner | 0.213 LSB | 0.5 LSB | adc_ramp | extracted |
 | Calibration time | 100 MHz | 0.285 us | 1 us (0.5 us stretch) | adc_ramp | extracted |
-| Decision time | 1 mV overdrive, ss, 1.62 V, -40 C and 125 C | 2.17 ns | 3 ns | slice_decide | extracted |
+| Decision time | 1 mV overdrive, ss, 1.62 V, -40 C and 125 C | 2.22 ns | 3 ns | slice_decide | extracted |
 | Supply current, analog | 100 MS/s, tt | 1.68 mA | 2.5 mA with the logic | adc_ramp | extracted |
 | Bias start-up | 0.1 us and 20 us VDD ramps | 0.099 us | 5 us | bias_start | extracted |
-| Input-referred noise | estimate from .noise | 187 to 267 uV rms (219 uV at tt) | | slice_noise | extracted |
-| SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.70 dB (slow) | 23 dB | model | model |
+| Input-referred noise | estimate from .noise | 187 to 273 uV rms (220 uV at tt) | | slice_noise | extracted |
+| SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.66 dB (slow) | 23 dB | model | model |
 | Model against transistors | same trim codes, largest of 15 transitions | 0.1 LSB (one ramp step) | 0.25 LSB | agreement | model and extracted |
 
-The model bench gives SNDR 24.49 dB at tt, 24.70 dB at slow and 23.94 dB at fast in sign-off, the same as its hand runs, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
+The model bench gives SNDR 24.33 dB at tt, 24.66 dB at slow and 23.94 dB at fast in sign-off, the same as `make model-params`, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
 
 ### DNL and its resolution
 
@@ -137,7 +139,7 @@ A width shift of the pair needs an input of about (Id/gm) ln(1.05), which is the
 
 Threshold shifts of the loads and of the latch reach the input through the preamplifier's gain, gm_pair/gm_load, so their size goes as (Id/gm)_pair/(Id/gm)_load. The latch share, for example, moves from -11.45 mV to -10.80 mV to -10.35 mV as the gain rises from 1.21 to 1.36. The trim follows (Id/gm)_pair, so the part of these shares that it carries is the loads' own Id/gm ratio. The loads are 0.6/0.21 um units at about 0.4 uA each, close to weak inversion, where Id/gm is near nUT and almost proportional to T. Both shares leave about 17 % at -40 C and 22 to 25 % at 125 C.
 
-Under the kit's mismatch the latch share is the largest. The kit gives xin1 and xin2 a threshold sigma of 4.87 mV each (6.89 mV for their difference, 4.96 mV at the input), against 2.23 mV for the difference of the input pair and 1.68 mV at the input for the difference of the two sides' loads (89 units a side in conversion). The kit has no width mismatch, so the one share that the trim carries gets no draw. With the three threshold shares drawn independently, their uncarried parts add up to a drift sigma of 0.96 mV at -40 C and 1.21 mV at 125 C, and 2.18 mV for the span between the two ends. The median of the largest of 16 samples is then 2.46 mV of drift and 4.41 mV of span. Sixteen mismatch samples of the same schematic gave 2.45 mV and 4.25 mV, and the last sign-off run, on the extracted slice, gave 2.8 mV for offset_drift (limit 5 mV) and 5.15 mV for offset_span_stretch (stretch limit 2 mV). The planted shares therefore account for the drift that these rows measure. This trim cannot meet the stretch row, because the latch share alone leaves a span sigma of 1.9 mV. A higher preamplifier gain would shrink the latch and load shares. The trim would carry them only if the loads' Id/gm held still over temperature, which loads near weak inversion cannot do.
+Under the kit's mismatch the latch share is the largest. The kit gives xin1 and xin2 a threshold sigma of 4.87 mV each (6.89 mV for their difference, 4.96 mV at the input), against 2.23 mV for the difference of the input pair and 1.68 mV at the input for the difference of the two sides' loads (89 units a side in conversion). The kit has no width mismatch, so the one share that the trim carries gets no draw. With the three threshold shares drawn independently, their uncarried parts add up to a drift sigma of 0.96 mV at -40 C and 1.21 mV at 125 C, and 2.18 mV for the span between the two ends. The median of the largest of 16 samples is then 2.46 mV of drift and 4.41 mV of span. Sixteen mismatch samples of the same schematic gave 2.45 mV and 4.25 mV, and the last sign-off run, on the extracted slice, gave 2.85 mV for offset_drift (limit 5 mV) and 5.35 mV for offset_span_stretch (stretch limit 2 mV). The planted shares therefore account for the drift that these rows measure. This trim cannot meet the stretch row, because the latch share alone leaves a span sigma of 1.9 mV. A higher preamplifier gain would shrink the latch and load shares. The trim would carry them only if the loads' Id/gm held still over temperature, which loads near weak inversion cannot do.
 
 All figures above come from the schematic at tt through `make review-trim-split` (record in doc/review/review-trim-split.txt):
 
@@ -148,7 +150,7 @@ All figures above come from the schematic at tt through `make review-trim-split`
 | Mismatch samples | `signoff sim signoff/adc.toml slice_hold --corner tt --samples 16 --schematic` |
 | Split and sum of the uncarried parts | scripts/trim_split.py on the record |
 
-doc/plots/trim_drift.png plots each share's change and fraction carried (scripts/plot_trim_split.py on the same record). The sign-off figures of 2.8 mV and 5.15 mV come from the extracted slice in the sign-off run given in the README. Other corners, the extracted slice with planted shares, other sizes and signs of the shifts, and the shares that were not planted (the latch's regeneration devices, the trim switches and the tail) were not run.
+doc/plots/trim_drift.png plots each share's change and fraction carried (scripts/plot_trim_split.py on the same record). The sign-off figures of 2.85 mV and 5.35 mV come from the extracted slice in the sign-off run given in the README. Other corners, the extracted slice with planted shares, other sizes and signs of the shifts, and the shares that were not planted (the latch's regeneration devices, the trim switches and the tail) were not run.
 
 ## Model
 
@@ -203,7 +205,7 @@ Records too long for CI run on the model with these parameter files (`make model
 | Residual offset, 99.9th percentile | 1.57 mV | 1.29 mV | 1.72 mV |
 | Residual offset, worst | 2.508 mV | 1.808 mV | 2.509 mV |
 
-The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. With the latch's share added to the raw offsets (about 5.8 mV sigma in all, doc/review/model-residual-latch.txt) no slice of 15,000 a corner ends above 2.5 mV, the worst at 2.18, 1.74 and 2.35 mV, so the tail depends on the draws near those boundaries. The sign-off row, 16 transistor samples a corner, is met with 0.975 mV; the tail is listed in signoff/pending. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
+The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. With the latch's share added to the raw offsets (about 5.8 mV sigma in all, doc/review/model-residual-latch.txt) no slice of 15,000 a corner ends above 2.5 mV, the worst at 2.18, 1.74 and 2.35 mV, so the tail depends on the draws near those boundaries. The sign-off row, 16 transistor samples a corner, is met with 1.275 mV; the tail is listed in signoff/pending. The unit spread and these model runs predate the flat extraction and the latch's redrawn clock tracks, and were not rerun. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
 
 ## Plots
 
