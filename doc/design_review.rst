@@ -204,7 +204,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - meas/agreement.py put each transition at the midpoint of the 1.25 mV ramp step at which the code changed, so every difference was a whole number of steps, and divided by the nominal 12.5 mV LSB, while the converter's LSB is 11.2 to 11.4 mV. A true difference of 2.4 mV (0.21 LSB) read 0.10, and one of 3.7 mV (0.33 LSB) read 0.20 and passed. The sign-off figure of 0.1 bounds the true error below 2.5 mV, so its verdict stands, but the bench could pass 0.33 LSB.
      - high
      - The agreement bench locates each transition of the transistors and the model in 0.25 mV steps about it, divides by the ladder's own LSB (R34), and prints the figure with its resolution (transition_resolution_lsb).
-     - tests/test_agreement.py passes known shifts of 2.4 and 3.7 mV through the bench's measurement and reads 0.21 and 0.33 LSB within the resolution (``python3 -m pytest tests/test_agreement.py``, 21 passed). The converter's figure with the new measurement comes from the agreement bench at tt, slow and fast (row model_agreement), which has not run since; the README's 0.1 LSB was read with the old one.
+     - tests/test_agreement.py passes known shifts of 2.4 and 3.7 mV through the bench's own steps and reads 0.21 and 0.33 LSB within the resolution. On the converter (``signoff sim signoff/adc.toml agreement --corner tt,slow,fast``, extracted slice, bias and clock with the ladder's schematic): 0.0108, 0.0178 and 0.0187 LSB at tt, slow and fast, with a resolution of 0.011 LSB (datasheet, "Agreement with the transistors"). Comparators dither over one or two fine steps, so a transition is read from the count of 0 decisions in its window, and a window whose ends do not hold 0 and 1 is read again over 5 mV (once or twice a corner).
    * - R28
      - Halving the bottom ladder segment moves and narrows the window, and the -0.5 dBFS sine, which already overdrives the sagged window, clips harder (an ideal quantiser goes from 24.40 to 21.50 dB). A mid-ladder segment at double resistance gives 0.92 LSB of DNL and leaves SNDR at 24.09 dB, so sndr does not guard the ladder's linearity.
      - medium
@@ -214,7 +214,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - The datasheet describes supply_ma as the average over calibration and the ramp, while meas/adc_ramp.py averages from cal_done. The row judges the analog supply only, and the 1.98 mA with the logic is a sum in the README. The 2.95 mA given for calibration leaves out the current from VDD into the vin pin while vin is below the window (0.62 mA at tt, 1.08 mA at fast).
      - medium
      - The datasheet's text follows the code, the calibration current includes the vin pin, and the IP's total (analog plus routed logic at conversion activity) is given with the runs that make it.
-     - The datasheet's supply section (datasheet, "Supply current") is checked against the records it names. It still describes supply_ma as the average over calibration and the ramp, and gives about 2.95 mA in calibration without the vin pin's current.
+     - The datasheet's supply section follows meas/adc_ramp.py: supply_ma from cal_done to the end (1.68 mA at tt), cal_supply_ma from reset release to cal_done with vin at 0 V, which holds the vin pin's current (2.25 mA at tt), and the IP's totals with the routed logic at conversion and calibration activity (``review-r22``): 1.98 mA in conversion and 3.52 mA during the 0.285 us of calibration at tt, from the sign-off run named in the README.
    * - R30
      - R1, R3, R4 and R5 quoted records of circuits before the redundant bit and the pmos-input latch (R3's steps fitted 63 steps, not the 72-value trim), and R17 cited a record that did not exist. S2 said the redundant bit was not built, and S3 gave a 5 us wait where the bench uses 1 us. doc/notes/slice-trim-unit-mismatch.md cited a pending row that was not there, and the missed offset_span_stretch row and the CI-time aim were not in signoff/pending. The planted missing MSB unit is in the complement bank, and its patch named the code bank.
      - medium
@@ -239,7 +239,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - The agreement loads trim values 4 to 67, which pull the outer thresholds inward. At slow the end transitions are 856.8 and 951.5 mV, an LSB of 6.76 mV against the taps' 11.46 mV, so an LSB taken between the end transitions reads a true 2.4 mV as 0.36 LSB and fails falsely.
      - high
      - The LSB is the ladder's own, (tap15 - tap1)/14, from the same run's operating point (ladder_lsb in meas/agreement.py).
-     - tests/test_agreement.py takes the LSB from the end taps and, with the transitions pulled inward to about 6.8 mV apart and the taps 11.4 mV apart, reads the known shifts of 2.4 and 3.7 mV as 0.21 and 0.33 LSB (21 passed). The converter's figure comes from the next run of the agreement bench, as in R27.
+     - tests/test_agreement.py takes the LSB from the end taps and, with the transitions pulled inward to about 6.8 mV apart and the taps 11.4 mV apart, reads the known shifts of 2.4 and 3.7 mV as 0.21 and 0.33 LSB. On the converter the ladder's LSB is 11.36, 11.46 and 11.25 mV at tt, slow and fast, as in R27.
    * - R35
      - The drawn slice is 25.62 um wide. Two slices 25.6 um apart break nwell.2a and hvi.5 along the whole edge in Magic's full DRC (wells 0.6 um apart against 1.27 um), still do at 26.3 um and are clean at 26.9 um. Eighteen ladder pitches then take about 484 um.
      - high

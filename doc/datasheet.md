@@ -102,7 +102,7 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | Bias start-up | 0.1 us and 20 us VDD ramps | 0.099 us | 5 us | bias_start | extracted |
 | Input-referred noise | estimate from .noise | 187 to 273 uV rms (220 uV at tt) | | slice_noise | extracted |
 | SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.66 dB (slow) | 23 dB | model | model |
-| Model against transistors | same trim codes, largest of 15 transitions | 0.1 LSB (one ramp step) | 0.25 LSB | agreement | model and extracted |
+| Model against transistors | same trim codes, largest of 15 transitions, 0.011 LSB resolution | 0.019 LSB | 0.25 LSB | agreement | model and extracted |
 
 The model bench gives SNDR 24.33 dB at tt, 24.66 dB at slow and 23.94 dB at fast in sign-off, the same as `make model-params`, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
 
@@ -181,15 +181,15 @@ The parameters at each corner, from model/params (the model bench's runs that `m
 
 ### Agreement with the transistors
 
-The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. Both are ramped in 1.25 mV steps over the span that holds the fifteen thresholds, and each comparator's transition is read from its own decision, q1 to q15 in the transistors and the model's comparators, as the midpoint of the step at which it switches. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise; the model takes its parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen transitions.
+The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise, and reads each comparator's own decision, q1 to q15. A first run ramps vin in 1.25 mV steps over the span that holds the fifteen thresholds and gives the step in which each comparator turns. A second run reads each of these steps again in 0.25 mV steps, from one step below it to one above. A comparator dithers over one or two of these fine steps about its crossing, so its transition is the first level of its window plus the count of 0 decisions less half a step, and a window whose ends do not read 0 and 1 is read once more over 5 mV. The model's thresholds are exact: tap plus balance at the loaded code, with parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen, divided by the ladder's own LSB, (tap15 - tap1) / 14 from its operating point in the same run, and not by the nominal 12.5 mV or by the span of the end transitions, which the loaded codes pull inward to about 6.8 mV an LSB. Its resolution is half the fine step, about 0.011 LSB. Known shifts of 2.4 and 3.7 mV through the bench's own steps read 0.21 and 0.33 LSB within it (tests/test_agreement.py).
 
-| Corner | transition_error_lsb | Worst comparator | Run |
-|---|---|---|---|
-| tt | 0.10 | 8 | `signoff sim signoff/adc.toml agreement --corner tt`, and sign-off (0.10) |
-| slow | 0.10 | 4 | the same at slow, and sign-off (0.10) |
-| fast | 0.10 | 11 | the same at fast, and sign-off (0.10) |
+| Corner | transition_error_lsb | Resolution | Ladder LSB | Worst comparator | Windows read again |
+|---|---|---|---|---|---|
+| tt | 0.0108 | 0.0110 | 11.363 mV | 5 | 7, 12 |
+| slow | 0.0178 | 0.0109 | 11.463 mV | 9 | 14 |
+| fast | 0.0187 | 0.0111 | 11.253 mV | 6 | 4 |
 
-At tt and fast fourteen comparators switch at the same step in both and one a step apart; at slow eleven do, three switch one step later in the transistors and one one step earlier. The model therefore agrees to within the ramp's resolution of 0.1 LSB. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md). The sign-off figures are in the README.
+The figures are from `signoff sim signoff/adc.toml agreement --corner tt,slow,fast` on commit a05f9f1, whose benches the sign-off run named in the README runs unchanged. The model agrees with the transistors to within 0.2 mV at every corner, close to the resolution. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md).
 
 ### Long records
 
