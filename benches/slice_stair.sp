@@ -44,8 +44,9 @@ alterparam stair_start = $&level
 alterparam stair_step = 0.25m
 alterparam lead_offset = 0
 * the converter benches' setting before the convergence record, the setting they take from it, a
-* 100 ps bound alone, then the reference, tighter in every option
-foreach setting 1 2 3 4
+* 100 ps bound alone, two looser bounds with bypass that would cost fewer time points (250 and
+* 300 ps), then the reference, tighter in every option, last since its options stay set
+foreach setting 1 2 3 5 6 4
   reset
   if $setting eq 1
     tran 2.5n 430n
@@ -61,6 +62,16 @@ foreach setting 1 2 3 4
   if $setting eq 4
     option reltol=2.5e-4 trtol=1.75
     tran 2.5n 430n 0 50p
+  end
+  if $setting eq 5
+    option bypass=1
+    tran 2.5n 430n 0 250p
+    option bypass=0
+  end
+  if $setting eq 6
+    option bypass=1
+    tran 2.5n 430n 0 300p
+    option bypass=0
   end
   let half = 0.5 * mean(v(vdd))
   let k = 2

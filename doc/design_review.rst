@@ -138,7 +138,7 @@ The build that met every transistor row on the schematic was read against the sp
    * - R17
      - slice_decide, slice_noise, slice_op and clk_to_q fed nbias from a behavioural current, which ignored the resistor corner.
      - serious
-     - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing in signoff/slice.toml, on the lowest and highest taps.
+     - Every slice bench now includes benches/slice_fixture.inc, which feeds nbias from the bias block and the latch clock through the clock buffer, loaded with the clock inputs of the other fourteen latches. The crossing of slow transistors with low resistors and capacitors is the project's row decision_time_crossing, on the lowest and highest taps, in signoff/adc.toml on make extract's merged netlist of the drawn slice (it ran on signoff's own flat extraction in signoff/slice.toml until the cost work; the locked decision row runs on both, and in the CI run of commit e47da12 they read within 0.5 ps of each other).
      - ``review-r17`` (slice_decide through signoff/adc.toml, lowest tap unless named, against 3 ns). On the drawn slice, bias reference and clock buffer the decision takes 1.72 and 2.22 ns at slow, -40 C and 125 C, and at slow_lowres 1.69 and 2.07 ns on the lowest tap and 1.68 and 2.05 ns on the highest. On the schematic it takes 0.81 and 1.07 ns at slow, and 0.80 and 1.00 ns on both taps at slow_lowres. The last sign-off run read 2.17 ns at slow, 125 C, before the flat extraction and the redrawn latch clock tracks (README). The first nmos-input latch took 2.04 ns on the schematic and 4.23 ns drawn, so the latch was redesigned with a pmos lvt input pair (doc/notes/slice-latch-drawn-speed.md).
    * - R18
      - The 7-bit trim does not fit the 6-bit logic and the co-simulation ports.

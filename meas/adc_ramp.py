@@ -62,7 +62,8 @@ def read_trims(path):
     return [patterns[k] for k in range(1, SLICES + 1)]
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
+    """The columns of an ngspice wrdata table by name; time first, each named column present."""
     if not os.path.isfile(path):
         raise RampError(f"missing {path}")
     with open(path) as handle:
@@ -72,7 +73,7 @@ def read_table(path):
     header = [name.lower() for name in lines[0]]
     if header[0] != "time":
         raise RampError(f"{path}: first column is {header[0]}, not time")
-    for name in COLUMNS:
+    for name in columns:
         if name not in header:
             raise RampError(f"{path}: no column {name}")
     rows = []

@@ -6,13 +6,21 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from adc_ramp import first_rise, value_at  # noqa: E402
+import adc_ramp  # noqa: E402
+
 COLUMNS = ["v(vin)", "v(vin_src)", "v(refp)", "v(refn)", "v(rst_n)", "v(cal_done)",
            "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 PARAMS = ["vdd", "period_ns", "first_edge_ns", "latency_cycles", "vin_ohms"]
 
 
-class ReturnError(Exception):
-    pass
+# the table readers are adc_ramp's, so their errors are its own
+ReturnError = adc_ramp.RampError
+
+
+def read_table(path):
+    return adc_ramp.read_table(path, COLUMNS)
 
 
 def read_params(path):
@@ -46,62 +54,6 @@ def read_params(path):
             raise ReturnError(f"{path}: code {code} is not a 4-bit code")
     params["steps"] = steps
     return params
-
-
-def read_table(path):
-    if not os.path.isfile(path):
-        raise ReturnError(f"missing {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ReturnError(f"{path} is empty")
-    header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise ReturnError(f"{path}: first column is {header[0]}, not time")
-    for name in COLUMNS:
-        if name not in header:
-            raise ReturnError(f"{path}: no column {name}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise ReturnError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ReturnError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise ReturnError(f"{path}:{number}: not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ReturnError(f"{path}: fewer than two rows")
-    table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
-    if any(later <= earlier for earlier, later in zip(table["time"], table["time"][1:])):
-        raise ReturnError(f"{path}: time does not increase")
-    return table
-
-
-def value_at(times, values, instant):
-    if instant < times[0] or instant > times[-1]:
-        raise ReturnError(f"{instant:.4g} s lies outside the run")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= instant:
-            low = middle
-        else:
-            high = middle
-    share = (instant - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
-
-
-def first_rise(times, values, level, after=0.0):
-    for index in range(1, len(times)):
-        if times[index] <= after:
-            continue
-        if values[index - 1] < level <= values[index]:
-            share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    return None
 
 
 def tap_columns(table):

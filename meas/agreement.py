@@ -2,6 +2,7 @@
 """Agreement bench: the transistor converter and the model, both ramped with the same loaded trim codes."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -14,11 +15,17 @@ from model_bench import SLICES, BenchError, figures  # noqa: E402
 
 STEP_V = 1.25e-3
 FINE_V = 0.25e-3
-# a comparator dithers over one or two fine steps about its crossing, so the fine window reads one step
-# beyond each end of the coarse step, and a window whose ends still do not hold 0 and 1 is read
-# again over WIDE_HALF_WIDTH_V
-FINE_HALF_WIDTH_V = 0.875e-3
-WIDE_HALF_WIDTH_V = 2.5e-3
+# each transistor transition is read in a window of FINE_V steps about the model's exact threshold at
+# the same code; the two differ by a few tenths of a mV and a comparator dithers over one or two steps
+# about its crossing, so the window reaches 1.25 mV to either side. A window whose ends do not hold
+# 0 and 1 is read again over half an LSB to either side; a transition beyond that fails the row
+# (its limit is a quarter of an LSB), since it is not located
+FINE_HALF_WIDTH_V = 1.25e-3
+WIDE_HALF_WIDTH_LSB = 0.5
+# the windows are read in GROUPS runs of the converter at once, slices in order, each run in its own
+# folder: the row's longest chain is then about a third of one run through all fifteen windows, for a
+# few cycles more of lead-in a run
+GROUPS = 3
 MARGIN_V = 8e-3
 LOW_VALUE = 4
 HIGH_VALUE = 67
@@ -97,17 +104,47 @@ def ladder_lsb(taps):
     return (taps[-1] - taps[0]) / (SLICES - 1)
 
 
-def coarse_levels(levels):
-    start, steps = ramp_span(levels)
-    return [start + STEP_V * m for m in range(steps)]
-
-
-def fine_windows(centres, half_width=STEP_V / 2, step=FINE_V):
-    """For each slice, levels in steps of step from centre - half_width to centre + half_width; by
-    default the coarse step about a coarse transition, both of its ends read again. The windows
-    follow in slice order."""
+def fine_windows(centres, half_width=FINE_HALF_WIDTH_V, step=FINE_V):
+    """For each slice, levels in steps of step from centre - half_width to centre + half_width. The
+    windows follow in slice order."""
     count = int(round(2 * half_width / step)) + 1
     return [[centre - half_width + step * j for j in range(count)] for centre in centres]
+
+
+def wide_half_width(lsb, step=FINE_V):
+    """Half-width of the second reading: WIDE_HALF_WIDTH_LSB of the ladder's LSB, in whole steps and
+    never narrower than the first window."""
+    return max(FINE_HALF_WIDTH_V, math.ceil(WIDE_HALF_WIDTH_LSB * lsb / step - 1e-9) * step)
+
+
+def groups(slices, count=GROUPS):
+    """slices (in order) cut into at most count runs of nearly equal length, in order."""
+    if not slices:
+        return []
+    count = min(count, len(slices))
+    size, extra = divmod(len(slices), count)
+    cut, first = [], 0
+    for index in range(count):
+        last = first + size + (1 if index < extra else 0)
+        cut.append(slices[first:last])
+        first = last
+    return cut
+
+
+def locate(centres, lsb, read):
+    """Each slice's window about its centre and its decisions there: read(slices, windows) gives the
+    decisions of the named slices (slice 1 as 0) in their windows. A window whose ends do not hold 0
+    and 1 is read again over wide_half_width(lsb). Returns the windows, the decisions and the slices
+    read again."""
+    windows = fine_windows(centres, FINE_HALF_WIDTH_V)
+    slices = list(range(len(centres)))
+    own = read(slices, windows)
+    again = [k for k, reading in enumerate(own) if not bracketed(reading)]
+    if again:
+        wide = fine_windows([centres[k] for k in again], wide_half_width(lsb))
+        for k, window, reading in zip(again, wide, read(again, wide)):
+            windows[k], own[k] = window, reading
+    return windows, own, again
 
 
 def staircase_deck(levels, patterns, vdd, tran):
@@ -280,6 +317,27 @@ STATISTICS = {
 }
 
 
+def read_groups(blocks, name, slices, windows, patterns):
+    """The windows of the named slices read in up to GROUPS converter runs at once, each in its own
+    folder under blocks.folder (name_1, name_2, ...); the decisions come back in the order of slices."""
+    cut = groups(list(zip(slices, windows)))
+
+    def one(index, part):
+        folder = os.path.join(blocks.folder, f"{name}_{index}")
+        os.makedirs(folder, exist_ok=True)
+        own = model_bench.Blocks(blocks.root, folder, blocks.header, blocks.netlist, blocks.vdd, blocks.corner)
+        link_logic(own)
+        part_slices = [k for k, _ in part]
+        part_windows = [window for _, window in part]
+        decisions, _ = run_staircase(own, name, [level for window in part_windows for level in window],
+                                     patterns, TRAN)
+        return window_decisions(part_windows, decisions, part_slices)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cut) or 1) as pool:
+        results = list(pool.map(one, range(1, len(cut) + 1), cut))
+    return [reading for result in results for reading in result]
+
+
 def run_statistics(text):
     found = {}
     for name, pattern in STATISTICS.items():
@@ -330,24 +388,24 @@ def main(argv=None):
         found = figures(text, [f"threshold_{k}" for k in range(1, SLICES + 1)])
         model = [found[f"threshold_{k}"] for k in range(1, SLICES + 1)]
 
-        # transistors: a coarse staircase over every level, then fine windows about each crossing
-        link_logic(blocks)
-        levels = coarse_levels(model)
-        decisions, _ = run_staircase(blocks, "coarse", levels, patterns, TRAN)
-        coarse = [transition(levels, own) for own in decisions]
-        windows = fine_windows(coarse, FINE_HALF_WIDTH_V)
-        decisions, _ = run_staircase(blocks, "fine", [level for window in windows for level in window],
-                                     patterns, TRAN)
-        own = window_decisions(windows, decisions)
-        again = [k for k, reading in enumerate(own) if not bracketed(reading)]
+        # transistors: a window of fine steps about each of the model's thresholds
+        readings = []
+
+        def read(slices, windows):
+            readings.append(slices)
+            return read_groups(blocks, f"read{len(readings)}", slices, windows, patterns)
+
+        windows, own, again = locate(model, lsb, read)
         if again:
-            print("read again over a wider window: slices " + " ".join(str(k + 1) for k in again))
-            wide = fine_windows([coarse[k] for k in again], WIDE_HALF_WIDTH_V)
-            decisions, _ = run_staircase(blocks, "wide", [level for window in wide for level in window],
-                                         patterns, TRAN)
-            for k, window, reading in zip(again, wide, window_decisions(wide, decisions, again)):
-                windows[k], own[k] = window, reading
-        transistor = [transition(window, reading) for window, reading in zip(windows, own)]
+            print(f"read again over +-{wide_half_width(lsb) * 1e3:.2f} mV: slices "
+                  + " ".join(str(k + 1) for k in again))
+        transistor = []
+        for k, (window, reading) in enumerate(zip(windows, own), 1):
+            try:
+                transistor.append(transition(window, reading))
+            except BenchError as error:
+                raise BenchError(f"slice {k}: {error} within {(window[-1] - window[0]) * 500:.2f} mV "
+                                 "of the model's threshold, so its transition is not located")
         for k, reading in enumerate(own, 1):
             print(f"slice {k:2d} fine decisions {''.join('1' if high else '0' for high in reading)}")
         print(f"dithering_windows = {sum(1 for reading in own if toggles(reading) > 1)}")

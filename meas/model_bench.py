@@ -2,6 +2,7 @@
 """Model bench: the model's parameters from block simulations at the corner, then its SNDR."""
 
 import argparse
+import concurrent.futures
 import contextlib
 import math
 import os
@@ -33,6 +34,9 @@ DECIDED_VALUES = (4, 35, 67)
 DECIDED_COARSE = (1e-3, 20e-3)
 OFFSET_SEEDS = 32
 OFFSET_FIRST_SEED = 7001
+# the decided values and the mismatch draws are independent runs, read by this many ngspice runs at
+# once, each in its own folder; the figures are those of one run after another
+WORKERS = 4
 SINE_CYCLES = 123
 SINE_DBFS = -0.5
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
@@ -305,18 +309,32 @@ set wr_vecnames
         return {mode: [table[mode][value] for value in range(VALUES)] for mode in table}
 
     def offset_sigma(self):
-        """Spread of the balance at the mid-scale pattern over seeded draws of the kit's mismatch."""
+        """Spread of the balance at the mid-scale pattern over seeded draws of the kit's mismatch; the
+        seeds are read in WORKERS folders at once, offsets_1 to offsets_N, each taking every Nth seed."""
         with open(self.header) as handle:
             nominal = handle.read()
-        offsets = []
-        for seed in range(OFFSET_FIRST_SEED, OFFSET_FIRST_SEED + OFFSET_SEEDS):
-            header = os.path.join(self.folder, f"header_mismatch_{seed}.spice")
-            with open(header, "w") as handle:
-                handle.write(mismatch_header(nominal, seed))
-            output = f"offset_{seed}.txt"
-            self.spice(f"offset_{seed}", self._slice_body(self._sweep(MID_PATTERN, False, output)), header)
-            offsets.append(balance_from(os.path.join(self.folder, output)) - MID_V)
-        return statistics.stdev(offsets), offsets
+        seeds = list(range(OFFSET_FIRST_SEED, OFFSET_FIRST_SEED + OFFSET_SEEDS))
+
+        def worker(index):
+            folder = os.path.join(self.folder, f"offsets_{index + 1}")
+            os.makedirs(folder, exist_ok=True)
+            own = Blocks(self.root, folder, self.header, self.netlist, self.vdd, self.corner)
+            found = {}
+            for seed in seeds[index::WORKERS]:
+                header = os.path.join(folder, f"header_mismatch_{seed}.spice")
+                with open(header, "w") as handle:
+                    handle.write(mismatch_header(nominal, seed))
+                output = f"offset_{seed}.txt"
+                own.spice(f"offset_{seed}", own._slice_body(own._sweep(MID_PATTERN, False, output)), header)
+                found[seed] = balance_from(os.path.join(folder, output)) - MID_V
+            return found
+
+        offsets = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for found in pool.map(worker, range(WORKERS)):
+                offsets.update(found)
+        ordered = [offsets[seed] for seed in seeds]
+        return statistics.stdev(ordered), ordered
 
     def noise_rms(self):
         """slice_noise's own deck: input-referred noise from .noise."""
@@ -330,21 +348,25 @@ set wr_vecnames
 
     def decided(self, balance_conv):
         """Thresholds that the slice's own latch decides, by slice_search's staircases, at a few
-        values; the latch adds its offset and scales the trim against the preamplifier's DC balance."""
-        runner = slice_search.Runner(self.root, self.folder, self.header, self.netlist, self.vdd)
-        levels = []
+        values; the latch adds its offset and scales the trim against the preamplifier's DC balance.
+        The values are searched at once, each in its own folder (decided_4, ...)."""
+
+        def search(value):
+            folder = os.path.join(self.folder, f"decided_{value}")
+            os.makedirs(folder, exist_ok=True)
+            runner = slice_search.Runner(self.root, folder, self.header, self.netlist, self.vdd)
+            pattern = pattern_of(value)
+            centre = slice_search.TAP_V + balance_conv[value]
+            stair = slice_search.window(centre, *DECIDED_COARSE, slice_search.HELD_FIRST_M)
+            result = runner.run(f"decided_{value}_coarse", 0, pattern, slice_search.HELD_GATE_NS, stair)
+            coarse = slice_search.threshold(result["decisions"], stair["base"], stair["step"])
+            return runner.held(pattern, coarse=coarse, label=f"decided_{value}") - slice_search.TAP_V
+
         try:
-            for value in DECIDED_VALUES:
-                pattern = pattern_of(value)
-                centre = slice_search.TAP_V + balance_conv[value]
-                stair = slice_search.window(centre, *DECIDED_COARSE, slice_search.HELD_FIRST_M)
-                result = runner.run(f"decided_{value}_coarse", 0, pattern, slice_search.HELD_GATE_NS, stair)
-                coarse = slice_search.threshold(result["decisions"], stair["base"], stair["step"])
-                levels.append(runner.held(pattern, coarse=coarse, label=f"decided_{value}")
-                              - slice_search.TAP_V)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=len(DECIDED_VALUES)) as pool:
+                return list(pool.map(search, DECIDED_VALUES))
         except slice_search.SearchError as error:
             raise BenchError(f"decided threshold: {error}")
-        return levels
 
 
 def model_run(root, folder, bench, plusargs, timeout=600):

@@ -102,46 +102,86 @@ def test_ladder_lsb_bad_taps_fail(taps):
         agreement.ladder_lsb(taps)
 
 
-def measured_error(model, transistor):
-    """The bench's own steps on a noiseless comparator model: coarse staircase, fine windows about
-    each coarse crossing, then the worst difference over the taps' LSB."""
-    levels = agreement.coarse_levels(model)
-    coarse = [agreement.transition(levels, [level > threshold for level in levels]) for threshold in transistor]
-    windows = agreement.fine_windows(coarse)
-    staircase = [level for window in windows for level in window]
-    decisions = [[level > threshold for level in staircase] for threshold in transistor]
-    own = agreement.window_decisions(windows, decisions)
+def comparator_read(transistor, calls=None):
+    """A noiseless comparator bank for locate: slice k reads 1 above transistor[k]."""
+    def read(slices, windows):
+        if calls is not None:
+            calls.append(list(slices))
+        return [[level > transistor[k] for level in window] for k, window in zip(slices, windows)]
+    return read
+
+
+def measured_error(model, transistor, calls=None):
+    """The bench's own steps on a noiseless comparator model: windows about the model's thresholds,
+    those not bracketed read again wider, then the worst difference over the taps' LSB."""
+    lsb = agreement.ladder_lsb(TAPS)
+    windows, own, again = agreement.locate(model, lsb, comparator_read(transistor, calls))
     fine = [agreement.transition(window, reading) for window, reading in zip(windows, own)]
     worst, difference = agreement.worst_difference(fine, model)
-    return worst, difference / agreement.ladder_lsb(TAPS)
+    return worst, difference / lsb, again
+
+
+MODEL = [0.85713 + 0.00677 * k + 0.00031 * (k % 3) for k in range(15)]
 
 
 @pytest.mark.parametrize("shift_mv, expected_lsb", [(2.4, 0.21), (3.7, 0.33), (-3.7, -0.33)])
 def test_known_shift_reads_within_resolution(shift_mv, expected_lsb):
-    model = [0.85713 + 0.00677 * k + 0.00031 * (k % 3) for k in range(15)]
-    transistor = list(model)
+    transistor = list(MODEL)
     transistor[6] += shift_mv * 1e-3
     transistor[2] += 0.3e-3
-    worst, error_lsb = measured_error(model, transistor)
+    calls = []
+    worst, error_lsb, again = measured_error(MODEL, transistor, calls)
     resolution = agreement.FINE_V / 2 / agreement.ladder_lsb(TAPS)
     assert worst == 7
+    assert again == [6]
+    assert calls == [list(range(15)), [6]]
     assert error_lsb == pytest.approx(shift_mv / 11.4, abs=resolution)
     assert error_lsb == pytest.approx(expected_lsb, abs=resolution + 0.005)
 
 
-def test_fine_windows_read_the_coarse_step_in_quarter_millivolts():
+def test_small_shifts_read_in_the_first_windows():
+    transistor = [threshold + (0.4e-3 if k % 2 else -0.6e-3) for k, threshold in enumerate(MODEL)]
+    worst, error_lsb, again = measured_error(MODEL, transistor)
+    assert again == []
+    assert worst == 1
+    assert error_lsb == pytest.approx(-0.6 / 11.4, abs=agreement.FINE_V / 2 / 0.0114)
+
+
+def test_shift_beyond_half_an_lsb_is_not_located():
+    transistor = list(MODEL)
+    transistor[11] -= 6.5e-3
+    with pytest.raises(BenchError):
+        measured_error(MODEL, transistor)
+
+
+def test_fine_windows_centre_on_their_threshold_in_quarter_millivolts():
     windows = agreement.fine_windows([0.85, 0.86])
     assert len(windows) == 2
-    assert windows[0][0] == pytest.approx(0.85 - 0.625e-3)
-    assert windows[0][-1] == pytest.approx(0.85 + 0.625e-3)
+    assert len(windows[0]) == 11
+    assert windows[0][0] == pytest.approx(0.85 - 1.25e-3)
+    assert windows[0][5] == pytest.approx(0.85)
+    assert windows[0][-1] == pytest.approx(0.85 + 1.25e-3)
     steps = [later - earlier for earlier, later in zip(windows[1], windows[1][1:])]
-    assert steps == pytest.approx([0.25e-3] * 5)
+    assert steps == pytest.approx([0.25e-3] * 10)
 
 
 def test_fine_windows_of_a_given_width():
     window = agreement.fine_windows([0.9], 1e-3)[0]
     assert len(window) == 9
     assert window[4] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("lsb, half_width", [(11.4e-3, 5.75e-3), (12.5e-3, 6.25e-3), (6.8e-3, 3.5e-3),
+                                              (1e-3, agreement.FINE_HALF_WIDTH_V)])
+def test_wide_half_width_is_half_an_lsb_in_whole_steps(lsb, half_width):
+    assert agreement.wide_half_width(lsb) == pytest.approx(half_width)
+
+
+@pytest.mark.parametrize("count, sizes", [(15, [5, 5, 5]), (7, [3, 2, 2]), (2, [1, 1]), (1, [1]), (0, [])])
+def test_groups_cut_in_order(count, sizes):
+    cut = agreement.groups(list(range(count)))
+    assert [len(part) for part in cut] == sizes
+    assert [k for part in cut for k in part] == list(range(count))
 
 
 def test_window_decisions_take_each_slice_its_own_window():
@@ -169,11 +209,3 @@ def test_window_decisions_of_chosen_slices():
                                                ([True, False, True], False), ([], False)])
 def test_bracketed(reading, expected):
     assert agreement.bracketed(reading) == expected
-
-
-def test_default_fine_window_reads_a_step_beyond_the_coarse_step():
-    window = agreement.fine_windows([0.9], agreement.FINE_HALF_WIDTH_V)[0]
-    assert len(window) == 8
-    assert window[1] == pytest.approx(0.9 - agreement.STEP_V / 2)
-    assert window[-2] == pytest.approx(0.9 + agreement.STEP_V / 2)
-    assert window[0] == pytest.approx(window[1] - agreement.FINE_V)

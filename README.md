@@ -18,7 +18,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending only.
 
-Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function is the project's own row here, and decision_time_crossing in signoff/slice.toml.
+Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ CI runs `.ci/run`, which installs pytest and calls `make test`. `make test` give
 | unit_merge | deck (review) | current of 32 separate load units, of one instance with m=32 and mult=32, and of one device with nf=32 |
 | bias_start | deck, post script meas/startup.py | startup_us |
 | model | command, meas/model_bench.py with the ladder, slice, bias and clock | the model's parameters from block simulations at the corner (ladder taps behind 50 ohm, the preamplifier's DC balance at every trim value, the thresholds the latch decides at three values, slice_noise's .noise, 32 seeded draws of the kit's mismatch), then the model in Icarus: end transitions of a ramp and sndr_db of a -0.5 dBFS sine of 123 cycles in 4096 samples |
-| agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load; the transistors' transitions located by a 1.25 mV staircase, then in 0.25 mV steps across the step where each comparator turned, against the model's exact thresholds, divided by the ladder's own LSB (tap15 - tap1) / 14 from the same run; transition_resolution_lsb is half the fine step in LSB |
+| agreement | command, meas/agreement.py | transition_error_lsb: the transistor converter and the model, both loaded with the same fifteen trim codes from value 4 to value 67 through trim_load; the transistors' transitions located in 0.25 mV steps within 1.25 mV of each of the model's exact thresholds (a window whose ends do not read 0 and 1 read again within half an LSB, and a transition beyond that fails the run), by three converter runs at once, against those thresholds, divided by the ladder's own LSB (tap15 - tap1) / 14 from the same run; transition_resolution_lsb is half the fine step in LSB |
 | converge | command (review/converter.toml), meas/convergence.py | the converter at the codes of its own calibration under one integration setting a run, every transition located in 0.25 mV steps across a 2.5 mV window, with DNL, code faults, supply and ngspice's run statistics |
 | slice_stair | deck (review/converter.toml) | one slice of the converter on the lowest tap, 41 decisions in 0.25 mV steps about its threshold under the converter benches' former setting, their present one, a 100 ps bound and the reference |
 | logic | command, Icarus | failures, unknown_outputs |

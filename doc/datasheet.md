@@ -181,7 +181,7 @@ The parameters at each corner, from model/params (the model bench's runs that `m
 
 ### Agreement with the transistors
 
-The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise, and reads each comparator's own decision, q1 to q15. A first run ramps vin in 1.25 mV steps over the span that holds the fifteen thresholds and gives the step in which each comparator turns. A second run reads each of these steps again in 0.25 mV steps, from one step below it to one above. A comparator dithers over one or two of these fine steps about its crossing, so its transition is the first level of its window plus the count of 0 decisions less half a step, and a window whose ends do not read 0 and 1 is read once more over 5 mV. The model's thresholds are exact: tap plus balance at the loaded code, with parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen, divided by the ladder's own LSB, (tap15 - tap1) / 14 from its operating point in the same run, and not by the nominal 12.5 mV or by the span of the end transitions, which the loaded codes pull inward to about 6.8 mV an LSB. Its resolution is half the fine step, about 0.011 LSB. Known shifts of 2.4 and 3.7 mV through the bench's own steps read 0.21 and 0.33 LSB within it (tests/test_agreement.py).
+The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise, and reads each comparator's own decision, q1 to q15. The model's thresholds come first, and each comparator is read in 0.25 mV steps within 1.25 mV of its model threshold, its window laid end to end with the others in three converter runs at once (slices 1 to 5, 6 to 10, 11 to 15). A comparator dithers over one or two of these fine steps about its crossing, so its transition is the first level of its window plus the count of 0 decisions less half a step. A window whose ends do not read 0 and 1 is read once more within half an LSB of the model's threshold, and a comparator that still does not turn inside it fails the run, since its difference is then beyond twice the limit. The model's thresholds are exact: tap plus balance at the loaded code, with parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen, divided by the ladder's own LSB, (tap15 - tap1) / 14 from its operating point in the same run, and not by the nominal 12.5 mV or by the span of the end transitions, which the loaded codes pull inward to about 6.8 mV an LSB. Its resolution is half the fine step, about 0.011 LSB. Known shifts of 2.4 and 3.7 mV through the bench's own steps read 0.21 and 0.33 LSB within it (tests/test_agreement.py).
 
 | Corner | transition_error_lsb | Resolution | Ladder LSB | Worst comparator | Windows read again |
 |---|---|---|---|---|---|
