@@ -189,7 +189,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - The last sign-off run took 6914 s of CI's 7200 s, with a review run sharing the machine. The spec runs alone hold about 23,300 s of CPU, 14,854 s of it in the twelve adc_ramp runs. One adc_ramp run at tt spent 888 of its 1253 s loading devices, and a quarter of its time points were rejected. A machine with fewer cores, or one more bench, would put CI past its limit, and no submission could land.
      - serious
      - The cost of a whole-converter run is cut without moving its figures. The simulated slice drops its dummies and zero capacitors and moves couplings under 0.1 fF to ground on both nets, except those of the latch clocks and outputs into the latch and preamplifier. The integration setting comes from R23's record, the stimuli lose needless breakpoints and the staircase spans only the transitions. The search, model and power-up runs are shortened and the longest runs start first. The aim is 30 minutes of CI on 8 cores.
-     - doc/review/review-cost.txt (``review-cost``): one adc_ramp run at tt takes 643 s of CPU with three other runs on the machine, against 1253 s alone before; side by side under equal load 1645 s against 1781 s, 123,000 iterations against 109,000 (the step bound of R23) at 9.0 against 11.5 ms of device load an iteration (the pruned netlist, doc/review/review-prune-ramp.txt). The staircase spans 0.805 to 0.990 V and the power-up run converts forty 5 mV steps. In the CI run of commit e47da12 the twelve adc_ramp runs took 652 to 985 s of CPU each, slice_cal 28 to 75 s, slice_hold 78 to 92 s and the model 111 to 142 s, and CI took 3068 s on 8 cores, against 6914 s before. That is above the 45 minute bound, and the CI time and the run's cost are listed in signoff/pending (ci_time, converter_run_cost).
+     - doc/review/review-cost.txt (``review-cost``): one adc_ramp run at tt takes 643 s of CPU with three other runs on the machine and 557 s with the machine nearly free (commit e84605c), within the aim of 600 s, against 1253 s alone before; side by side under equal load 1645 s against 1781 s, 123,000 iterations against 109,000 (the step bound of R23) at 9.0 against 11.5 ms of device load an iteration (the pruned netlist, doc/review/review-prune-ramp.txt). The staircase spans 0.805 to 0.990 V and the power-up run converts forty 5 mV steps. In the CI run of commit e47da12 the twelve adc_ramp runs took 652 to 985 s of CPU each, slice_cal 28 to 75 s, slice_hold 78 to 92 s and the model 111 to 142 s, and CI took 3068 s on 8 cores, against 6914 s before. The agreement then read its windows about the model's thresholds in three converter runs at once in place of a coarse staircase and two serial fine runs, the model bench ran its decided values and mismatch draws four at a time, and the crossing decision row moved to the merged slice in signoff/adc.toml (a run of signoff's flat extraction costs about nine of it). A 250 ps and a 300 ps bound with bypass were tried on the lone slice and wander (doc/review/review-convergence.txt), so the converter benches keep 150 ps. In the CI run of commit e84605c the adc_ramp runs took 571 to 879 s of CPU each and CI took 2399 s on 8 cores, within the 45 minute bound and above the 30 minute aim (README), and the CI time is listed in signoff/pending (ci_time) while it is above the aim.
    * - R25
      - layout/extract.tcl extracted the slice with the kit's device cells as subcells and wrote it with ``ext2spice hierarchy off``, which gave some devices their own terminal's area and others the whole node's total again. outn carried 10.44 um2 of n diffusion against 6.96 um2 on outp (6.96 um2 on both in signoff's flat extraction), and the latch tail, sp, s6p and s5p carried 40 to 140 % too much. The slice from this netlist decided about 1 mV away from the flat one. Every converter figure marked extracted came from it, and signoff's check of an extracted netlist cannot see it.
      - serious
@@ -204,7 +204,7 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - meas/agreement.py put each transition at the midpoint of the 1.25 mV ramp step at which the code changed, so every difference was a whole number of steps, and divided by the nominal 12.5 mV LSB, while the converter's LSB is 11.2 to 11.4 mV. A true difference of 2.4 mV (0.21 LSB) read 0.10, and one of 3.7 mV (0.33 LSB) read 0.20 and passed. The sign-off figure of 0.1 bounds the true error below 2.5 mV, so its verdict stands, but the bench could pass 0.33 LSB.
      - high
      - The agreement bench locates each transition of the transistors and the model in 0.25 mV steps about it, divides by the ladder's own LSB (R34), and prints the figure with its resolution (transition_resolution_lsb).
-     - tests/test_agreement.py passes known shifts of 2.4 and 3.7 mV through the bench's own steps and reads 0.21 and 0.33 LSB within the resolution. In the CI run of commit e47da12 (extracted slice, bias and clock with the ladder's schematic): 0.0108, 0.0196 and 0.0138 LSB at tt, slow and fast, with a resolution of 0.011 LSB (datasheet, "Agreement with the transistors"). Comparators dither over one or two fine steps, so a transition is read from the count of 0 decisions in its window, and a window whose ends do not hold 0 and 1 is read again over 5 mV.
+     - tests/test_agreement.py passes known shifts of 2.4 and 3.7 mV through the bench's own steps and reads 0.21 and 0.33 LSB within the resolution. In the CI run of commit e84605c (extracted slice, bias and clock with the ladder's schematic): 0.0110, 0.0109 and 0.0111 LSB at tt, slow and fast, each equal to its resolution of 0.011 LSB (datasheet, "Agreement with the transistors"). Comparators dither over one or two fine steps, so a transition is read from the count of 0 decisions in its window. Each window reaches 1.25 mV to either side of the model's threshold, a window whose ends do not hold 0 and 1 is read again within half an LSB, and a transition beyond that fails the run.
    * - R28
      - Halving the bottom ladder segment moves and narrows the window, and the -0.5 dBFS sine, which already overdrives the sagged window, clips harder (an ideal quantiser goes from 24.40 to 21.50 dB). A mid-ladder segment at double resistance gives 0.92 LSB of DNL and leaves SNDR at 24.09 dB, so sndr does not guard the ladder's linearity.
      - medium

@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending only.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e84605c with an empty HOME (2399 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice.
 
 Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
 
@@ -26,12 +26,12 @@ Every transistor bench of signoff/adc.toml simulates the drawn slice, bias refer
 | whole ADC calibrates from reset and converts a ramp, every corner (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | extracted slice, bias and clock | at most 2.5 | 1.275 | mV | fast sample 12 | 0.075 | 1.275 | met |
 | residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | extracted slice, bias and clock | at most 5 | 2.85 | mV | tt sample 11 | 0.1 | 2.85 | met |
-| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.2126 | LSB | tt sample 2 | 0.0937 | 0.2126 | met on the schematic |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.2126 | LSB | tt sample 2 | 0.0853 | 0.2126 | met on the schematic |
 | calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | extracted slice, bias and clock | at most 3 | 2.2195 | ns | slow temp=125 | 1.7173 | 2.2195 | met |
-| supply current at 100 MS/s (transistors) | extracted slice, bias and clock, schematic ladder | at most 2.5 | 1.6841 | mA | tt | 1.6841 | 1.6841 | met on the schematic |
+| supply current at 100 MS/s (transistors) | extracted slice, bias and clock, schematic ladder | at most 2.5 | 1.684 | mA | tt | 1.684 | 1.684 | met on the schematic |
 | SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model, parameters from the extracted slice, bias and clock and the schematic ladder | at least 23 | 23.94 | dB | fast | 23.94 | 24.66 | met on the schematic |
-| model transition levels against the transistors at the same trim codes | model, and extracted slice, bias and clock with the schematic ladder | at most 0.25 | 0.0196 | LSB | slow | 0.0108 | 0.0196 | met on the schematic |
+| model transition levels against the transistors at the same trim codes | model, and extracted slice, bias and clock with the schematic ladder | at most 0.25 | 0.0111 | LSB | fast | 0.0109 | 0.0111 | met on the schematic |
 | bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | extracted bias | at most 5 | 0.09853 | us | slow ramp_us=0.1 | 0.07808 | 0.09853 | met |
 | self-checking logic bench around the model (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -42,48 +42,48 @@ Every transistor bench of signoff/adc.toml simulates the drawn slice, bias refer
 | residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | extracted slice, bias and clock | at most 2 | 5.35 | mV | tt sample 11 | 0.15 | 5.35 | missed (stretch) |
 | calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
 | whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.0667 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6842 | 2.0667 | met |
 
 The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice, bias reference and clock buffer, which also pass DRC in Magic and KLayout and LVS in Netgen):
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | extracted slice, bias and clock | at most 3 | 2.2198 | ns | slow temp=125 | 1.7177 | 2.2198 | met |
-| decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.067 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6846 | 2.067 | met |
 
-The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row.
+The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row. Against the CI run of commit e47da12, with the same benches and netlists, three DNL samples differ by less than a ramp step (slow sample 1 0.0853 against 0.0938 LSB, slow sample 3 0.1318 against 0.1250, tt sample 3 0.1250 against 0.1181): ngspice does not repeat a whole-converter run exactly when the comparators dither about their crossings.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cal_supply_ma | cpu_s |
 |---|---|---|---|---|---|---|
-| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7831 | 2.7531 | 897 |
-| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8322 | 2.7920 | 733 |
-| adc_ramp fast sample 2 | 0 | 0.1200 | 0.2850 | 1.8156 | 2.7766 | 726 |
-| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7488 | 2.7102 | 652 |
-| adc_ramp slow | 0 | 0.0853 | 0.2850 | 1.6014 | 1.8336 | 985 |
-| adc_ramp slow sample 1 | 0 | 0.0938 | 0.2850 | 1.6596 | 1.8842 | 833 |
-| adc_ramp slow sample 2 | 0 | 0.0937 | 0.2850 | 1.6508 | 1.8782 | 837 |
-| adc_ramp slow sample 3 | 0 | 0.1250 | 0.2850 | 1.5484 | 1.7775 | 797 |
-| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6841 | 2.2526 | 973 |
-| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7375 | 2.3020 | 844 |
-| adc_ramp tt sample 2 | 0 | 0.2126 | 0.2850 | 1.7256 | 2.2887 | 817 |
-| adc_ramp tt sample 3 | 0 | 0.1181 | 0.2850 | 1.6406 | 2.2023 | 826 |
-| adc_vdd_ramp tt | 0 | 0.3548 | 0.2850 | 1.6874 | 2.2561 | 661 |
+| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7829 | 2.7535 | 659 |
+| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8321 | 2.7920 | 613 |
+| adc_ramp fast sample 2 | 0 | 0.1200 | 0.2850 | 1.8158 | 2.7764 | 571 |
+| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7488 | 2.7110 | 879 |
+| adc_ramp slow | 0 | 0.0853 | 0.2850 | 1.6015 | 1.8337 | 730 |
+| adc_ramp slow sample 1 | 0 | 0.0853 | 0.2850 | 1.6595 | 1.8849 | 678 |
+| adc_ramp slow sample 2 | 0 | 0.1250 | 0.2850 | 1.6509 | 1.8784 | 663 |
+| adc_ramp slow sample 3 | 0 | 0.1318 | 0.2850 | 1.5484 | 1.7774 | 758 |
+| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6840 | 2.2498 | 708 |
+| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7374 | 2.3028 | 700 |
+| adc_ramp tt sample 2 | 0 | 0.2126 | 0.2850 | 1.7253 | 2.2891 | 687 |
+| adc_ramp tt sample 3 | 0 | 0.1250 | 0.2850 | 1.6403 | 2.2031 | 679 |
+| adc_vdd_ramp tt | 0 | 0.3548 | 0.2850 | 1.6868 | 2.2561 | 807 |
 
-The model, agreement and search runs of the same CI run (meas/model_bench.py, meas/agreement.py and meas/slice_search.py; the model's other figures are in the datasheet):
+The model, agreement and search runs of the same CI run (meas/model_bench.py, meas/agreement.py and meas/slice_search.py; the model's other figures are in the datasheet). No agreement window had to be read again.
 
 | Run | Figure | cpu_s |
 |---|---|---|
-| model fast | sndr_db 23.940 | 111 |
-| model slow | sndr_db 24.660 | 142 |
-| model tt | sndr_db 24.332 | 123 |
-| agreement fast | transition_error_lsb 0.0138 (resolution 0.0111, LSB 11.253 mV, slice 1) | 938 |
-| agreement slow | transition_error_lsb 0.0196 (resolution 0.0109, LSB 11.463 mV, slice 2) | 998 |
-| agreement tt | transition_error_lsb 0.0108 (resolution 0.0110, LSB 11.363 mV, slice 5) | 1155 |
-| slice_cal, 48 runs | | 28 to 75 each, 2284 in all |
-| slice_hold, 16 runs | | 78 to 92 each, 1326 in all |
+| model fast | sndr_db 23.940 | 145 |
+| model slow | sndr_db 24.660 | 184 |
+| model tt | sndr_db 24.332 | 163 |
+| agreement fast | transition_error_lsb 0.0111 (resolution 0.0111, LSB 11.253 mV, slice 1) | 876 |
+| agreement slow | transition_error_lsb 0.0109 (resolution 0.0109, LSB 11.463 mV, slice 1) | 981 |
+| agreement tt | transition_error_lsb 0.0110 (resolution 0.0110, LSB 11.363 mV, slice 1) | 996 |
+| slice_cal, 48 runs | | 31 to 45 each, 1715 in all |
+| slice_hold, 16 runs | | 78 to 95 each, 1376 in all |
 
 In conversion the logic draws 0.30 mA at tt, 0.26 mA at slow and 0.36 mA at fast, from report_power on the routed logic with the switching activity of the logic bench's conversion (`make review-r22`, doc/review/review-r22.txt). With the 1.68 mA of analog supply current at tt the IP draws 1.98 mA in conversion, against the specification's 2.5 mA, and 3.52 mA during the 0.285 us of calibration (datasheet, "Supply current").
 
-The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the cost work, and against 6914 s for commit 4ca1e0d. Its three longest runs were agreement at tt (1155 s of CPU), agreement at slow (998 s) and adc_ramp at slow (985 s). The twelve adc_ramp runs took 652 to 985 s of CPU each, against 1394 to 2094 s before (doc/review/review-cost.txt). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples and the agreement, power-up and fault runs form the tail. The CI time is listed in signoff/pending.
+The CI run took 2399 s, within the 45 minute bound of the cost work and above its 30 minute aim, against 3068 s for commit e47da12 and 6914 s for commit 4ca1e0d. Its three longest runs were agreement at tt (996 s of CPU, in three converter runs at once), agreement at slow (981 s) and adc_ramp fast sample 3 (879 s). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples, and the power-up run, whose row is the project's own, started 25 minutes in and ended last, 38 minutes in; the fault runs took the last 108 s. The CI time is listed in signoff/pending while it is above the aim.
 
 ## Blocks
 

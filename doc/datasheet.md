@@ -102,7 +102,7 @@ Sign-off figures are the worst over the row's corners (tt, slow and fast) from t
 | Bias start-up | 0.1 us and 20 us VDD ramps | 0.099 us | 5 us | bias_start | extracted |
 | Input-referred noise | estimate from .noise | 187 to 273 uV rms (220 uV at tt) | | slice_noise | extracted |
 | SNDR | -0.5 dBFS, 123 cycles in 4096 samples | 23.94 dB (fast) to 24.66 dB (slow) | 23 dB | model | model |
-| Model against transistors | same trim codes, largest of 15 transitions, 0.011 LSB resolution | 0.0196 LSB | 0.25 LSB | agreement | model and extracted |
+| Model against transistors | same trim codes, largest of 15 transitions, 0.011 LSB resolution | 0.0111 LSB | 0.25 LSB | agreement | model and extracted |
 
 The model bench gives SNDR 24.33 dB at tt, 24.66 dB at slow and 23.94 dB at fast in sign-off, the same as `make model-params`, within 0.1 dB of the plan's ideal quantiser on the sagged ladder (R10 in doc/design_review.rst).
 
@@ -185,11 +185,11 @@ The agreement bench loads the same fifteen codes into the transistor converter a
 
 | Corner | transition_error_lsb | Resolution | Ladder LSB | Worst comparator | Windows read again |
 |---|---|---|---|---|---|
-| tt | 0.0108 | 0.0110 | 11.363 mV | 5 | 7, 12 |
-| slow | 0.0196 | 0.0109 | 11.463 mV | 2 | none |
-| fast | 0.0138 | 0.0111 | 11.253 mV | 1 | 4 |
+| tt | 0.0110 | 0.0110 | 11.363 mV | 1 | none |
+| slow | 0.0109 | 0.0109 | 11.463 mV | 1 | none |
+| fast | 0.0111 | 0.0111 | 11.253 mV | 1 | none |
 
-The figures are from the sign-off run named in the README. The same benches run by hand on commit a05f9f1 (`signoff sim signoff/adc.toml agreement --corner tt,slow,fast`) gave 0.0108, 0.0178 and 0.0187 LSB, and read slice 14 again at slow: the comparators' dithering is not repeated exactly from one run to the next, and the figure moves by up to half a fine step. The model agrees with the transistors to within about 0.2 mV at every corner, close to the resolution. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md).
+The figures are from the sign-off run named in the README. At every corner each transistor transition lies within half a fine step of the model's threshold, so the figure equals its resolution. A comparator dithers about its crossing in a way that ngspice does not repeat exactly from one run to the next: the coarse-then-fine reading of commit e47da12 gave 0.0108, 0.0196 and 0.0138 LSB on the same circuit. The model agrees with the transistors to within about 0.2 mV at every corner, close to the resolution. Before the latch's thresholds set the balance, the model's transitions lay up to 0.5 LSB below the transistors' (doc/notes/model-latch-offset.md).
 
 ### Long records
 

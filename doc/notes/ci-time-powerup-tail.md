@@ -11,3 +11,7 @@ The run held the adc_ramp staircase of 1.25 mV steps, 163 cycles, although its r
 ## Fix
 
 The power-up staircase steps by 2.5 mV, 82 cycles, and the transient ends at 2.98 us. At tt by hand (`signoff sim signoff/adc.toml adc_vdd_ramp --corner tt`) it took 1169 s of CPU with 0 code faults and calibration done at 0.285 us. The duplicate decision_time_crossing row left signoff/adc.toml, since signoff/slice.toml judges it on the same drawn slice, which saves four slice_decide runs.
+
+## Later
+
+The power-up run now converts forty 5 mV steps and ends at 2.58 us. In the CI run of e84605c it started 25 minutes in and still ended last, at 38 minutes, while the agreement's windows, read by three converter runs at once, ended at 33 minutes. The decision_time_crossing row is back in signoff/adc.toml on the merged slice, because on signoff's own flat extraction in signoff/slice.toml its four runs took about 290 s of CPU each against 33 s on the merged netlist, and the locked decision row still runs on both.
