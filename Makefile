@@ -8,6 +8,9 @@ SLICE_CONFIG := signoff/slice.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
+# mk/logic.mk comes before all and would otherwise give the default goal
+.DEFAULT_GOAL := all
+
 # one whole-converter run on the drawn slice holds up to 1.09 GB; signoff gets one job per core, and per
 # 1.5 GB of memory
 # on a smaller machine
