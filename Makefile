@@ -52,8 +52,8 @@ test: all unit pending signoff
 
 include mk/review.mk
 include mk/extract.mk
-include mk/model.mk
-include mk/params.mk
+include model/model.mk
+include model/params.mk
 
 clean:
 	rm -rf build

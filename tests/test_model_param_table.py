@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model", "scripts"))
 import model_param_table as table_script  # noqa: E402
 from model_param_table import TableError  # noqa: E402
 

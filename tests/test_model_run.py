@@ -74,7 +74,7 @@ def test_seed_reaches_the_offset_draws(tmp_path, capsys):
 
 # benches of the model bench
 
-SCRIPTS = ROOT / "scripts"
+SCRIPTS = ROOT / "model" / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 sys.path.insert(0, str(ROOT / "meas"))
 import model_histogram  # noqa: E402

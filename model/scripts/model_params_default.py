@@ -9,7 +9,7 @@ FIXED_UNITS = 53
 BANK_UNITS = 71
 
 HEADER = """\
-# converter model parameters for corner {corner}, written by scripts/model_params_default.py
+# converter model parameters for corner {corner}, written by model/scripts/model_params_default.py
 # the model's own defaults, the log law of the trim at Id/gm = {id_gm} V and a nominal ladder
 # of {unit_ohms} ohm units in parallel, and not a measurement of the circuit at this corner
 """

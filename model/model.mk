@@ -21,7 +21,7 @@ model-histogram:
 	    grep '^#' $(PARAMS_DIR)/$$corner.txt; \
 	    $(MODEL_SINE) --build $(MODEL_BUILD)/histogram +params=$(PARAMS_DIR)/$$corner.txt \
 	      +samples=$(LONG_SAMPLES) +cycles=$(LONG_CYCLES) +record=$(MODEL_BUILD)/histogram/$$corner.txt \
-	    && $(PYTHON) scripts/model_histogram.py --samples $(LONG_SAMPLES) $(MODEL_BUILD)/histogram/$$corner.txt \
+	    && $(PYTHON) model/scripts/model_histogram.py --samples $(LONG_SAMPLES) $(MODEL_BUILD)/histogram/$$corner.txt \
 	    || { echo "model-histogram $$corner failed"; status=1; }; \
 	  done; exit $$status ) 2>&1 | tee $(MODEL_OUT)/$@.txt
 
@@ -41,13 +41,13 @@ model-residual:
 	mkdir -p $(MODEL_OUT)
 	( for corner in $(MODEL_CORNERS); do echo "model-residual $$corner: the model with $(PARAMS_DIR)/$$corner.txt"; \
 	    grep '^#' $(PARAMS_DIR)/$$corner.txt; done; \
-	  $(PYTHON) scripts/model_unit_sigma.py && \
-	  $(PYTHON) scripts/model_residual.py --params-dir $(PARAMS_DIR) --corners $(MODEL_CORNERS) \
+	  $(PYTHON) model/scripts/model_unit_sigma.py && \
+	  $(PYTHON) model/scripts/model_residual.py --params-dir $(PARAMS_DIR) --corners $(MODEL_CORNERS) \
 	    --converters 1000 --build $(MODEL_BUILD)/residual --jobs 2 ) 2>&1 | tee $(MODEL_OUT)/$@.txt
 
 # PLOT_PYTHON needs matplotlib; both plots read the records that the two targets left in build
 model-plots:
 	mkdir -p doc/plots
-	$(PLOT_PYTHON) scripts/plot_model_spectrum.py $(MODEL_BUILD)/spectrum/tt.txt doc/plots/model_spectrum.png
-	$(PLOT_PYTHON) scripts/plot_model_residual.py doc/plots/model_residual.png \
+	$(PLOT_PYTHON) model/scripts/plot_model_spectrum.py $(MODEL_BUILD)/spectrum/tt.txt doc/plots/model_spectrum.png
+	$(PLOT_PYTHON) model/scripts/plot_model_residual.py doc/plots/model_residual.png \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_BUILD)/residual/residual_$(corner).txt)

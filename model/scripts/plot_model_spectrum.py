@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Generates doc/plots/model_spectrum.png, the model's long spectrum at tt, from a record of make model-spectrum.
 
-Usage: python3 scripts/plot_model_spectrum.py RECORD OUT.png
+Usage: python3 model/scripts/plot_model_spectrum.py RECORD OUT.png
 """
 
 import math
@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "meas"))
 import sndr  # noqa: E402
 
 CLOCK_MHZ = 100.0

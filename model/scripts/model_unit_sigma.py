@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 STEPS_RECORD = ROOT / "doc" / "review" / "review-s2.txt"
 UNITS_RECORD = ROOT / "doc" / "review" / "review-units.txt"
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Generates doc/plots/model_residual.png, the residual offset over the model converters of make model-residual.
 
-Usage: python3 scripts/plot_model_residual.py OUT.png CORNER=RESIDUALS ...
+Usage: python3 model/scripts/plot_model_residual.py OUT.png CORNER=RESIDUALS ...
 """
 
 import sys

@@ -98,7 +98,7 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 | slice | analog/slice.sp | nfet_03v3_nvt T-switches from vin and from the tap, the midpoint of the open one pulled to VDD, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
-| model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
+| model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params and its testbenches, scripts and make targets in model (model/README.md) |
 | layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference and the clock buffer from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
 
 ## Pins and calibration
@@ -111,6 +111,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 
 | Command | What it does |
 |---|---|
+| `make` | Types out analog/adc.sp, builds the logic images, draws the layout and extracts the slice, as `make all` does |
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
 | `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
 | `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |

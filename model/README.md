@@ -10,7 +10,7 @@ With the parameter PARAMS empty the Verilog parameters hold and the balance foll
 
     balance(value, mode) = -ID_GM ln((53 + value + half) / (124 - value))
 
-with half = 1 in conversion (the half-step unit on outp) and 0 in calibration. A parameter file written from this law makes the model decide exactly as the law does. adc_model_tb checks this on every clock edge against two converters that read model/tb/law.txt and model/tb/law_planted.txt, which scripts/model_params_default.py writes.
+with half = 1 in conversion (the half-step unit on outp) and 0 in calibration. A parameter file written from this law makes the model decide exactly as the law does. adc_model_tb checks this on every clock edge against two converters that read model/tb/law.txt and model/tb/law_planted.txt, which model/scripts/model_params_default.py writes.
 
 ## File format
 
@@ -65,22 +65,42 @@ The ramp bench either calibrates or, with codes, loads fifteen 7-bit patterns th
 
 The model's ports are the macro's pins (the pin table of the datasheet), without vdd and vss. The analog top (analog/adc.sp) also carries cal, the trim bus and q1 to q15, because the benches join it to the logic there.
 
+## Files
+
+| File | Content |
+|---|---|
+| model/adc_model.sv | The model |
+| model/run.py | Builds a bench with the model and the logic RTL and runs it in vvp |
+| model/tb/ | The benches, and law.txt and law_planted.txt of adc_model_tb |
+| model/params/ | The parameter files at tt, slow and fast |
+| model/params.mk | `make model-params`, which writes model/params and the datasheet's table |
+| model/model.mk | `make model-histogram model-spectrum model-residual model-plots` |
+| model/scripts/model_params_default.py | A parameter file from the model's defaults and the log law |
+| model/scripts/model_param_table.py | The datasheet's table of the parameter files |
+| model/scripts/model_histogram.py | DNL and INL from the code histogram of a long sine record |
+| model/scripts/model_unit_sigma.py | The current spread of a trim unit from the recorded trim steps |
+| model/scripts/model_residual.py | The residual offset over many converters, through adc_model_residual_tb |
+| model/scripts/plot_model_spectrum.py | doc/plots/model_spectrum.png |
+| model/scripts/plot_model_residual.py | doc/plots/model_residual.png |
+
+The Makefile at the project's root includes both make files, and the targets run from there. The model bench that writes the parameter files is a sign-off bench, and its script is meas/model_bench.py beside those of the other benches. The tests are tests/test_model_run.py and tests/test_model_param_table.py.
+
 ## Long records
 
-Records too long for CI run on the model as make targets in mk/model.mk. Each target writes its printed figures to doc/review/<target>.txt, failures included, and reads the parameter files tt.txt, slow.txt and fast.txt from PARAMS_DIR (model/params by default). Every figure below comes from the model, not from a transistor simulation.
+Records too long for CI run on the model as make targets in model/model.mk. Each target writes its printed figures to doc/review/<target>.txt, failures included, and reads the parameter files tt.txt, slow.txt and fast.txt from PARAMS_DIR (model/params by default). Every figure below comes from the model, not from a transistor simulation.
 
 | Target | Run | Figures |
 |---|---|---|
-| model-histogram | adc_model_sine_tb, 65536 samples of 1967 cycles (3.001 MHz) at -0.5 dBFS, then scripts/model_histogram.py | code counts, transitions, DNL and INL of every code |
+| model-histogram | adc_model_sine_tb, 65536 samples of 1967 cycles (3.001 MHz) at -0.5 dBFS, then model/scripts/model_histogram.py | code counts, transitions, DNL and INL of every code |
 | model-spectrum | the same sine, then `meas/sndr.py --samples 65536 --spur` | SNDR, ENOB and the largest spur |
-| model-residual | scripts/model_unit_sigma.py, then adc_model_residual_tb over 1000 converters (15,000 slices) a corner | unit sigma, residual offset distribution, spread of the search's large trim steps |
-| model-plots | scripts/plot_model_spectrum.py and scripts/plot_model_residual.py on the records left in build/model | doc/plots/model_spectrum.png, doc/plots/model_residual.png |
+| model-residual | model/scripts/model_unit_sigma.py, then adc_model_residual_tb over 1000 converters (15,000 slices) a corner | unit sigma, residual offset distribution, spread of the search's large trim steps |
+| model-plots | model/scripts/plot_model_spectrum.py and model/scripts/plot_model_residual.py on the records left in build/model | doc/plots/model_spectrum.png, doc/plots/model_residual.png |
 
 model-plots needs matplotlib, through `PLOT_PYTHON=/path/to/python` where the project's own Python lacks it.
 
 ### Parameter files
 
-The files in model/params are written by `make model-params`, which runs the model bench at tt, slow and fast and copies each run's model_params.txt with a header naming its run. scripts/model_params_default.py writes files from the model's own defaults instead (the log law at Id/gm = 64.2 mV, sixteen 62.5 ohm segments, 0.25 mV of noise and 6.5 mV of offset sigma), which the targets can take with `PARAMS_DIR=...`.
+The files in model/params are written by `make model-params`, which runs the model bench at tt, slow and fast and copies each run's model_params.txt with a header naming its run. model/scripts/model_params_default.py writes files from the model's own defaults instead (the log law at Id/gm = 64.2 mV, sixteen 62.5 ohm segments, 0.25 mV of noise and 6.5 mV of offset sigma), which the targets can take with `PARAMS_DIR=...`.
 
 ### Linearity and spectrum
 
