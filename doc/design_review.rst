@@ -254,4 +254,4 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - doc/notes/top-port-limit.md puts ngspice 45's limit at about 98 subcircuit ports. A test subcircuit of 127 ports was joined whole. A port was lost only where its node had the name of a .param (vdd, which signoff defines) and stood at position 100 or later on the instance line, so a core planned around the count can still lose its supply.
      - medium
      - The core's ports are ordered with vdd and vss first, and the core is signed off in its own configuration with its own merged extraction. signoff/adc.toml keeps the leaf blocks, since a listed parent would hide the slice's layout from the single-slice rows, and takes its top-level wire loads from the core's extraction less what each slice's extraction holds. The note is corrected once a port test deck confirms the rule.
-     - Not built yet. A port test deck and the core's sign-off run are to cover it, and the items are listed in signoff/pending as core_row, top_wire_loads and top_port_note.
+     - The port test decks (``make review-r37``, doc/review/review-r37.txt) confirm the rule in ngspice's default mode and with ngbehavior=hsa. A port whose node is named after a .param and stands at position 100 or later is joined to a new node named in braces, such as {vdd}. doc/notes/top-port-limit.md and the header of analog/adc.sp are corrected. The core's own configuration and sign-off run are not built, and are listed in signoff/pending as core_row and top_wire_loads.

@@ -7,10 +7,11 @@ CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
-	review-convergence-start review-convergence review-cost
+	review-convergence-start review-convergence review-cost review-r37
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
+	review-r37
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -255,3 +256,25 @@ review-cost: all | $(REVIEW_OUT)
 	for side in before after; do echo "== $$side"; tail -n 7 $(COST_RUNS)/$$side.log; \
 	  grep -E '^(Transient (timepoints|iterations|load time|factor time|trunc time)|Accepted|Rejected|Circuit Equations|cpu_s)' \
 	    $(COST_RUNS)/$$side-run/spec/adc_ramp/tt/run.log; done $(RECORD)
+
+# subcircuit ports in plain ngspice without the kit, in its default mode and in the HSPICE compatibility
+# mode of signoff's start-up file; each deck prints its count of joined ports and every outer node that
+# is not at 1 V, and the expanded line of the inner resistor on the port given a named node
+R37_RUNS ?= build/review-r37
+NGSPICE ?= ngspice
+
+review-r37: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	rm -rf $(R37_RUNS)
+	$(NGSPICE) --version | awk '/ngspice/ && !seen { print; seen = 1 }' $(RECORD)
+	for mode in default hsa; do \
+	  folder=$(R37_RUNS)/$$mode; \
+	  cases=$$($(PYTHON) scripts/gen_port_limit.py --mode $$mode $$folder) || exit 1; \
+	  for name in $$cases; do \
+	    ( cd $$folder && $(NGSPICE) -b $$name.sp > $$name.log 2>&1 ); \
+	    grep -q '^joined = ' $$folder/$$name.log || { tail -n 20 $$folder/$$name.log; exit 1; }; \
+	    echo "mode $$mode, $$(grep -m 1 '^case ' $$folder/$$name.log)"; \
+	    grep -E '^(joined|port) ' $$folder/$$name.log; \
+	    sed -n -E 's/^ *[0-9]+ : (r\.xwide\.r[0-9]+ [^n][^ ]* .*)/expanded \1/p' $$folder/$$name.log; \
+	  done; \
+	done $(RECORD)
