@@ -98,7 +98,7 @@ The CI run took 2399 s, within the 45 minute bound of the cost work and above it
 | slice | analog/slice.sp | nfet_03v3_nvt T-switches from vin and from the tap, the midpoint of the open one pulled to VDD, preamp, code and complement banks, half-step unit, latch |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
-| model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
+| model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params and its testbenches, scripts and make targets in model (model/README.md) |
 | layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference and the clock buffer from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
 
 ## Pins and calibration
@@ -111,6 +111,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 
 | Command | What it does |
 |---|---|
+| `make` | Types out analog/adc.sp, builds the logic images, draws the layout and extracts the slice, as `make all` does |
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
 | `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
 | `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
@@ -122,6 +123,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review-convergence` | The converter benches' integration setting and the reference at fixed codes at tt, slow and fast, and the lone slice of the converter (doc/review/review-convergence.txt); `make review-convergence-start` takes the codes from adc_ramp's calibration at each corner |
 | `make review-r25 review-r26 review-prune` | The slice's per-net junction totals against signoff's flat extraction, the latch clocks' couplings with the threshold at trim value 36, and the pruned netlist's counts |
 | `make review-r32` | The whole top's operating point over vin in conversion and in calibration at tt, slow, fast and three crossings, with every tap, and the vin return run at tt |
+| `make review-r37` | The subcircuit port test decks in plain ngspice, in its default mode and with ngbehavior=hsa (doc/notes/top-port-limit.md) |
 | `make model-params` | The model bench at tt, slow and fast, its parameter files in model/params and their table in the datasheet |
 | `make model-histogram model-spectrum model-residual` | Records too long for CI, on the model: a 65,536-sample code histogram, a 65,536-point spectrum, and the residual offset over 1,000 converters a corner (doc/review) |
 
