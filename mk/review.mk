@@ -7,10 +7,11 @@ CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
-	review-convergence-start review-convergence review-cost
+	review-convergence-start review-convergence review-cost review-pitch
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
-	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split
+	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
+	review-pitch
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -255,3 +256,12 @@ review-cost: all | $(REVIEW_OUT)
 	for side in before after; do echo "== $$side"; tail -n 7 $(COST_RUNS)/$$side.log; \
 	  grep -E '^(Transient (timepoints|iterations|load time|factor time|trunc time)|Accepted|Rejected|Circuit Equations|cpu_s)' \
 	    $(COST_RUNS)/$$side-run/spec/adc_ramp/tt/run.log; done $(RECORD)
+
+# three slices side by side at each pitch, in Magic's full rules and the kit's KLayout deck; the run
+# fails unless the pitch in layout/floorplan.tcl is clean
+PITCHES := 25.62 26.0 26.3 26.6 26.85 26.88 26.89 26.9 27.0
+
+review-pitch: build/layout/slice.gds layout/pitch.tcl | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	@echo '$$ $(PYTHON) scripts/pitch_review.py $(PITCHES)' $(RECORD)
+	$(PYTHON) scripts/pitch_review.py $(PITCHES) $(RECORD)
