@@ -30,22 +30,4 @@ xs14 tap13 tap14 vss ladder_segment
 xs15 tap14 tap15 vss ladder_segment
 xs16 tap15 refp vss ladder_segment
 
-* segment joints about 60 um long
-cwire_refn refn vss 6f
-cwire_tap1 tap1 vss 6f
-cwire_tap2 tap2 vss 6f
-cwire_tap3 tap3 vss 6f
-cwire_tap4 tap4 vss 6f
-cwire_tap5 tap5 vss 6f
-cwire_tap6 tap6 vss 6f
-cwire_tap7 tap7 vss 6f
-cwire_tap8 tap8 vss 6f
-cwire_tap9 tap9 vss 6f
-cwire_tap10 tap10 vss 6f
-cwire_tap11 tap11 vss 6f
-cwire_tap12 tap12 vss 6f
-cwire_tap13 tap13 vss 6f
-cwire_tap14 tap14 vss 6f
-cwire_tap15 tap15 vss 6f
-cwire_refp refp vss 6f
 .ends ladder

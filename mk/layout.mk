@@ -5,7 +5,10 @@ PYTHON_EXE   ?= python3
 
 .PHONY: layout layout-png
 
-layout: $(foreach cell,slice bias clock,$(LAYOUT_BUILD)/$(cell).gds)
+layout: $(foreach cell,slice bias clock ladder,$(LAYOUT_BUILD)/$(cell).gds)
+
+# the ladder's tap pins stand at the slice's own tap pin in every pitch
+$(LAYOUT_BUILD)/ladder.gds: $(LAYOUT_BUILD)/slice.gds layout/floorplan.tcl
 
 # Every cell draws in build/layout/<cell> of its own, so the three can run in any order. magic
 # returns 0 after a script error, so the log and the written GDS decide.
