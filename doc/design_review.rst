@@ -244,12 +244,12 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - The drawn slice is 25.62 um wide. Two slices 25.6 um apart break nwell.2a and hvi.5 along the whole edge in Magic's full DRC (wells 0.6 um apart against 1.27 um), still do at 26.3 um and are clean at 26.9 um. Eighteen ladder pitches then take about 484 um.
      - high
      - The pitch is set once from a DRC run of three abutted slices, with a wider pitch or merged edge wells, and the ladder strip and the core are sized from it.
-     - Not built yet. The core is not drawn, and it is listed in signoff/pending as core_layout, core_lvs, core_extraction and core_lef.
+     - ``review-pitch`` (scripts/pitch_review.py, doc/review/review-pitch.txt): three abutted slices fail nwell.2a in both tools up to 26.88 um and hvi.5 in Magic up to 26.3 um, and pass both from 26.89 um, where the wells of two trim switch devices that reach the slice's edges stand 1.27 um apart (doc/notes/slice-pitch-wells.md). The pitch is 26.9 um in layout/floorplan.tcl, and the ladder strip is drawn at it (483.6 by 66.0 um), with the slice left as drawn. The core is not drawn, so its DRC is not run, and it is listed in signoff/pending as core_layout, core_lvs, core_extraction and core_lef.
    * - R36
      - tests/faults/ladder_segment.patch edits analog/ladder.sp only, and the model bench takes the ladder from signoff's netlist, which becomes the ladder's extraction once it is drawn. The fault would then leave sndr unmoved.
      - high
      - The patch also removes the units in the ladder's layout script, and the fault builds the layout before its run, as the latch tail fault does.
-     - Not built yet. The ladder is not drawn, so the fault still acts on the schematic that the converter rows simulate. It is listed in signoff/pending as ladder_layout and fault_ladder_layout.
+     - The ladder is drawn (layout/ladder.tcl) and signoff/adc.toml simulates it from its extraction. The patch removes the four units from the layout script too and the fault builds ``make -s layout``. On a patched copy the model bench at tt (``signoff sim signoff/adc.toml model --corner tt``) reads a ladder of 1062.2 ohm against 999.7 ohm and sndr 21.41 dB against 24.33 dB unpatched, so the row fails. The fault's run at every corner is left to the next CI run.
    * - R37
      - doc/notes/top-port-limit.md puts ngspice 45's limit at about 98 subcircuit ports. A test subcircuit of 127 ports was joined whole. A port was lost only where its node had the name of a .param (vdd, which signoff defines) and stood at position 100 or later on the instance line, so a core planned around the count can still lose its supply.
      - medium

@@ -16,9 +16,9 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending only.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending, except the pitch of the slices and the drawn reference ladder (below), which no CI run has covered yet.
 
-Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder is not drawn, so the whole-converter rows also simulate its schematic, and signoff marks them "on the schematic" for that reason; the model's rows are marked so because the model bench takes the ladder's parameters from its schematic. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
+Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder was not drawn in that run, so the whole-converter rows also simulated its schematic, and signoff marked them "on the schematic" for that reason; the model's rows were marked so because the model bench took the ladder's parameters from its schematic. The ladder is now drawn, and signoff/adc.toml simulates it from its extraction too. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -49,6 +49,12 @@ The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice
 |---|---|---|---|---|---|---|---|---|
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | extracted slice, bias and clock | at most 3 | 2.2198 | ns | slow temp=125 | 1.7177 | 2.2198 | met |
 | decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.067 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6846 | 2.067 | met |
+
+The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the ladder, which also passes DRC in Magic and KLayout and LVS in Netgen), from `signoff run signoff/ladder.toml` on commit 8e823ef outside CI, which ended in SIGNOFF PASS with the planted segment of seven units caught by LVS. It is the project's own row, 30 mismatch samples at each of tt, slow and fast:
+
+| Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| largest tap error against the ideal division between stiff references, extracted ladder, under mismatch | extracted ladder | at most 0.05 | 0.0082813 | LSB | slow sample 21 | 0.0016719 | 0.0082813 | met |
 
 The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row.
 
@@ -89,7 +95,7 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 
 | Block | File | Content |
 |---|---|---|
-| ladder | analog/ladder.sp | 16 segments of 62.5 ohm, each eight res_high_po_5p73 units in parallel |
+| ladder | analog/ladder.sp | 16 segments of 62.5 ohm, each eight res_high_po_5p73 units in parallel, drawn as a strip at the slice pitch |
 | bias | analog/bias.sp | Vgs/R reference on nfet_01v8_lvt and pfet_01v8_lvt with a start-up branch, 20 uA into the nbias diode |
 | clock | analog/clock.sp | Four inverter stages driving the fifteen latch clocks |
 | preamp | analog/preamp.sp | nfet_01v8_lvt pair 24/0.5 um, tail of eight nfet_01v8 4/1 units, fixed loads of 53 pfet units of 0.6/0.21 um, each group of units one instance with m and mult |
@@ -99,7 +105,11 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
 | model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
-| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference and the clock buffer from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
+| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference, the clock buffer and the ladder from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
+
+## Layout
+
+Every analog block is drawn in Magic by a script under layout/ from the kit's device generators, and `make layout` writes the GDS files into build/layout. No GDS is committed. The slices stand side by side at a pitch of 26.9 um, set in layout/floorplan.tcl. The drawn slice is 25.62 um wide, and two device wells reach its edges, so slices closer than 26.89 um break nwell.2a. `make review-pitch` checks three abutted slices at each pitch tried in Magic's full rules and the kit's KLayout deck (doc/notes/slice-pitch-wells.md). The ladder is a strip of eighteen such pitches (483.6 by 66.0 um) that runs along the slices' input ends, with a dummy segment at each end and a dummy unit row on each long side, and every tap leaves it on metal3 straight above the tap pin of its slice (datasheet, "Reference ladder"). The core, which places the slices, the ladder, the bias reference and the clock buffer together, is not drawn yet.
 
 ## Pins and calibration
 
@@ -107,16 +117,17 @@ The pins, the conversion timing, the calibration sequence and the power-up rule 
 
 ## Using it
 
-The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer) and on signoff/adc.toml (the converter).
+The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer), on signoff/ladder.toml (the drawn ladder) and on signoff/adc.toml (the converter).
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
-| `make layout` | Draws the slice, the bias reference and the clock buffer into build/layout |
+| `make layout` | Draws the slice, the bias reference, the clock buffer and the ladder into build/layout |
 | `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
 | `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
-| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml and signoff/adc.toml side by side, printing the converter's log last |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml and signoff/adc.toml side by side, printing the converter's log last |
 | `make review` | The runs behind the design review findings, with results in doc/review |
+| `make review-pitch` | Magic's full DRC and the kit's KLayout DRC of three abutted slices at each pitch tried (doc/review/review-pitch.txt); it fails unless the pitch in layout/floorplan.tcl is clean |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
 | `make review-r22` | The routed logic's power at tt, slow and fast with the switching activity of a calibration and a conversion |
 | `make review-convergence` | The converter benches' integration setting and the reference at fixed codes at tt, slow and fast, and the lone slice of the converter (doc/review/review-convergence.txt); `make review-convergence-start` takes the codes from adc_ramp's calibration at each corner |

@@ -2,7 +2,7 @@
 
 The converter digitises the error voltage of a buck converter at 100 MS/s over a window of 0.8 to 1.0 V, so one LSB is 12.5 mV. Fifteen comparator slices compare vin with the taps of a res_high_po ladder between refp and refn. Each slice trims its own offset at reset release with a 7-bit ratio of its preamplifier's diode loads, so the trim scales with the input pair's Id/gm over temperature. The logic turns the fifteen decisions into code[3:0] through a bubble-correcting thermometer decoder. A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the same logic RTL, with its parameters measured at each corner.
 
-Figures in this datasheet name the run that made them and what it simulated. "Extracted" means the drawn slice, bias reference and clock buffer from their layouts (capacitance only) with the ladder's schematic, since the ladder is not drawn. "Schematic" means the netlists of analog/. "Model" means model/adc_model.sv with the parameters of the model bench at that corner. Sign-off figures are from `.ci/run` on a clean clone, whose commit and results the README names.
+Figures in this datasheet name the run that made them and what it simulated. "Extracted" means the drawn slice, bias reference and clock buffer from their layouts (capacitance only) with the ladder's schematic, as in the sign-off run that the README names, which came before the ladder was drawn. The drawn ladder's own figures are in "Reference ladder". "Schematic" means the netlists of analog/. "Model" means model/adc_model.sv with the parameters of the model bench at that corner. Sign-off figures are from `.ci/run` on a clean clone, whose commit and results the README names.
 
 ## Pins
 
@@ -25,6 +25,20 @@ code[3:0] counts the comparators whose threshold lies below vin. Comparator k (k
 The ladder draws 0.18 mA at tt from the references. Behind the 50 ohm sources of the benches the pins sit at 0.8091 V and 0.9909 V at tt, and taps 1 and 15 at 0.8205 V and 0.9795 V (model bench, ladder operating point on the schematic), so the taps span 159.1 mV against the ideal 175 mV, a gain error of -9.1 % about the centre of 0.9 V. The ladder's resistance moves it to -8.3 % at slow (1.11 kohm) and -10.0 % at fast (0.90 kohm). The first and last transitions of the calibrated model at tt are 0.8206 V and 0.9806 V (ramp in 1.25 mV steps), each tap plus its residual offset. A chip that drives refp and refn from a low impedance sees transition k at refn + k (refp - refn) / 16 plus comparator k's residual offset, with no gain error from the sources.
 
 Full scale for SNDR is the 0.8 to 1.0 V window at the sources, so a -0.5 dBFS sine overdrives the sagged window by about 0.4 LSB at each end, and that clipping is counted in the SNDR.
+
+### Reference ladder
+
+The ladder is drawn (layout/ladder.tcl) as a strip of eighteen slice pitches of 26.9 um along the slices' input ends, 483.6 um by 66.0 um. Segment k fills pitch k, with its eight units lying along the strip and stacked across it, and the facing ends of two segments are joined by one metal1 plate. A row of dummy units runs along each long side and a dummy segment stands at each end, every dummy with both ends and its body on vss, and substrate taps run along both long sides. refn, tap1 to tap15 and refp leave the strip on metal3 at the pitch on the slices' side, each 0.445 um west of the axis of the slice below it, where the slice has its own tap pin, so a straight metal3 wire joins them.
+
+The extraction (capacitance only, no wire resistance) gives each tap about 40.5 fF to vss and refp and refn about 31.3 fF, with 0.44 fF between neighbouring joints. The largest tap error is read with stiff references (refp 1.0 V, refn 0.8 V) against the ideal division refn + k (refp - refn) / 16, in LSB of 12.5 mV, on the extracted ladder with 30 seeded draws of the kit's resistor mismatch at each corner (benches/ladder_taps.sp). The limit of 0.05 LSB is the ladder's share of the DNL budget, a tenth of the DNL limit. The figures below are from `signoff run signoff/ladder.toml` on commit 8e823ef, which ended in SIGNOFF PASS with DRC and LVS clean and the planted segment of seven units caught by LVS.
+
+| Corner | Largest tap error, 30 samples | Smallest of the 30 | Total resistance |
+|---|---|---|---|
+| tt, 27 C | 0.0082 LSB | 0.0017 LSB | 998.9 to 1000.3 ohm |
+| slow (ss, res high, -40 C) | 0.0083 LSB | 0.0017 LSB | 1104.9 to 1106.4 ohm |
+| fast (ff, res low, 125 C) | 0.0082 LSB | 0.0017 LSB | 902.0 to 903.2 ohm |
+
+The row sees random mismatch alone. Wire resistance is not extracted, and the simulation holds no process gradient. A linear gradient of 1 % across the strip would move the end segments by about 0.005 LSB each. On the extracted ladder the model bench (`signoff sim signoff/adc.toml model --corner tt`) places taps 1 and 15 at 0.8205 V and 0.9795 V behind the 50 ohm sources, as on the schematic, and gives SNDR 24.33 dB.
 
 ## Conversion timing
 
