@@ -255,3 +255,25 @@ The second build was reviewed in turn: the drawn slice, bias reference and clock
      - medium
      - The core's ports are ordered with vdd and vss first, and the core is signed off in its own configuration with its own merged extraction. signoff/adc.toml keeps the leaf blocks, since a listed parent would hide the slice's layout from the single-slice rows, and takes its top-level wire loads from the core's extraction less what each slice's extraction holds. The note is corrected once a port test deck confirms the rule.
      - The port test decks (``make review-r37``, doc/review/review-r37.txt) confirm the rule in ngspice's default mode and with ngbehavior=hsa. A port whose node is named after a .param and stands at position 100 or later is joined to a new node named in braces, such as {vdd}. doc/notes/top-port-limit.md and the header of analog/adc.sp are corrected. The core's own configuration and sign-off run are not built, and are listed in signoff/pending as core_row and top_wire_loads.
+
+Floorplan cases
+---------------
+
+The ladder strip and the core bring cases of their own, each checked by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Question
+     - Design
+     - Run
+   * - F1
+     - A linear gradient of sheet resistance along the strip changes every segment by a share of its position, so the DNL of segment k grows as g (k - 8.5) and the taps bow.
+     - One segment a pitch, eight units stacked across the strip, a dummy segment at each end. INL is not a row.
+     - ``review-ladder-gradient`` (the schematic ladder with its units lengthened by 1 % and 5 % from end to end, tt, slow and fast, doc/review/review-ladder-gradient.txt): at 1 % the worst DNL is 0.0040 LSB and the worst INL 0.017 LSB at every corner, and at 5 % 0.020 and 0.086 LSB. The head resistance of each unit does not scale with its length, so the DNL is about 0.85 of g (k - 8.5).
+   * - F2
+     - The port limit of R37 applies to any subcircuit of 100 ports or more, such as the core.
+     - vdd and vss are the core's first ports.
+     - ``review-r37`` (doc/review/review-r37.txt).

@@ -7,11 +7,11 @@ CROSSINGS := slow fast_hot_low slow_lowres fast_highres
 
 .PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
-	review-convergence-start review-convergence review-cost review-r37 review-pitch
+	review-convergence-start review-convergence review-cost review-r37 review-pitch review-ladder-gradient
 
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-r11 review-r13 review-s2 review-s3 review-units \
 	review-r16 review-r17 review-r22 review-r25 review-r26 review-prune review-r32 review-crossings review-cal128 review-trim-split \
-	review-r37 review-pitch
+	review-r37 review-pitch review-ladder-gradient
 
 $(REVIEW_OUT):
 	mkdir -p $@
@@ -287,3 +287,11 @@ review-pitch: build/layout/slice.gds layout/pitch.tcl | $(REVIEW_OUT)
 	: > $(REVIEW_OUT)/$@.txt
 	@echo '$$ $(PYTHON) scripts/pitch_review.py $(PITCHES)' $(RECORD)
 	$(PYTHON) scripts/pitch_review.py $(PITCHES) $(RECORD)
+
+# the schematic ladder with a linear gradient of its units' length along the strip, 1 % and 5 % from
+# end to end; one corner a run, since the ladder has no supply and signoff refuses a deck that
+# ignores the vdd of several corners
+review-ladder-gradient: | $(REVIEW_OUT)
+	: > $(REVIEW_OUT)/$@.txt
+	for corner in tt slow fast; do \
+	  $(REVIEW_SIM) ladder_gradient --corner $$corner --at gradient=0.01,0.05 || exit 1; done $(RECORD)
