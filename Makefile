@@ -21,10 +21,13 @@ include mk/layout.mk
 
 all: netlist logic layout extract
 
-netlist: analog/adc.sp
+netlist: analog/adc.sp analog/core.sp
 
 analog/adc.sp: scripts/gen_adc.py
 	$(PYTHON) scripts/gen_adc.py > $@
+
+analog/core.sp: scripts/gen_adc.py
+	$(PYTHON) scripts/gen_adc.py --core > $@
 
 # whole converter at the typical corner: calibrate, convert the ramp, print codes and DNL
 sim: all

@@ -102,6 +102,7 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 | trim_bank | analog/trim_bank.sp | Counts of the load unit, 32, 16, 8, 8, 4, 2 and 1, each behind its own switch |
 | latch | analog/latch.sp | StrongARM evaluated from the supply, pfet_01v8_lvt inputs 10/0.5 um, local clock inverter, NAND SR latch and output inverter |
 | slice | analog/slice.sp | nfet_03v3_nvt T-switches from vin and from the tap, the midpoint of the open one pulled to VDD, preamp, code and complement banks, half-step unit, latch |
+| core | analog/core.sp | Ladder, bias, clock buffer and fifteen slices without the logic, as drawn in layout/core.tcl, typed out by scripts/gen_adc.py --core |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
 | model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
