@@ -5,10 +5,13 @@ PYTHON_EXE   ?= python3
 
 .PHONY: layout layout-png
 
-layout: $(foreach cell,slice bias clock ladder,$(LAYOUT_BUILD)/$(cell).gds)
+layout: $(foreach cell,slice bias clock ladder core,$(LAYOUT_BUILD)/$(cell).gds)
 
 # the ladder's tap pins stand at the slice's own tap pin in every pitch
 $(LAYOUT_BUILD)/ladder.gds: $(LAYOUT_BUILD)/slice.gds layout/floorplan.tcl
+
+# the core places the drawn blocks and reads their pins from their labels
+$(LAYOUT_BUILD)/core.gds: $(foreach cell,slice ladder bias clock,$(LAYOUT_BUILD)/$(cell).gds) layout/floorplan.tcl
 
 # Every cell draws in build/layout/<cell> of its own, so the three can run in any order. magic
 # returns 0 after a script error, so the log and the written GDS decide.
@@ -20,7 +23,10 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/common.tcl
 	  tail -20 $(LAYOUT_BUILD)/$*.log >&2; echo "layout: no $*.gds from layout/$*.tcl" >&2; exit 1; fi
 	@grep '^$*:' $(LAYOUT_BUILD)/$*.log
 
-layout-png: doc/plots/slice_layout.png
+layout-png: doc/plots/slice_layout.png doc/plots/core_layout.png
 
-doc/plots/slice_layout.png: $(LAYOUT_BUILD)/slice.gds layout/slice_png.py
-	$(PYTHON_EXE) layout/slice_png.py $< $@
+doc/plots/slice_layout.png: $(LAYOUT_BUILD)/slice.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $< $@
+
+doc/plots/core_layout.png: $(LAYOUT_BUILD)/core.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $< $@ 1400

@@ -13,10 +13,11 @@ SHOWN = {
     "met1": ((68, 20), "#0050ff"),
     "met2": ((69, 20), "#ff60a0"),
     "met3": ((70, 20), "#00c0c0"),
+    "met4": ((71, 20), "#606060"),
 }
 
 
-def main(gds, png):
+def main(gds, png, long_side):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -39,13 +40,14 @@ def main(gds, png):
     view.max_hier()
     view.zoom_box(box.enlarged(1.0, 1.0))
 
-    # the slice is a tall column, so the picture keeps its aspect ratio
-    height = 1800
-    width = max(200, int(height * box.width() / box.height()))
+    # the picture keeps the cell's aspect ratio, its longer side long_side pixels
+    scale = long_side / max(box.width(), box.height())
+    width = max(200, int(scale * box.width()))
+    height = max(200, int(scale * box.height()))
     view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: slice_png.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png [LONG_SIDE_PIXELS]")
+    main(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else 1800)
