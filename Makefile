@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 SLICE_CONFIG := signoff/slice.toml
 LADDER_CONFIG := signoff/ladder.toml
+CORE_CONFIG := signoff/core.toml
 REVIEW := review/review.toml
 export TMPDIR ?= /tmp
 
@@ -37,16 +38,18 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn slice and ladder run beside the converter, since their few short runs fit the converter's
-# idle cores; the logs are printed when all have ended, the converter's last, so its verdict is the last line
+# the drawn slice, ladder and core run beside the converter, since their few short runs fit the
+# converter's idle cores; the logs are printed when all have ended, the converter's last, so its verdict
+# is the last line
 signoff: all
 	@mkdir -p build
 	$(SIGNOFF) run -j $(CORES) $(SLICE_CONFIG) > build/signoff-slice.log 2>&1 & slice=$$!; \
 	$(SIGNOFF) run -j $(CORES) $(LADDER_CONFIG) > build/signoff-ladder.log 2>&1 & ladder=$$!; \
+	$(SIGNOFF) run -j $(CORES) $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run -j $(CORES) $(CONFIG) > build/signoff-adc.log 2>&1; converter=$$?; \
-	wait $$slice; drawn=$$?; wait $$ladder; strip=$$?; \
-	cat build/signoff-slice.log build/signoff-ladder.log build/signoff-adc.log; \
-	test $$drawn -eq 0 && test $$strip -eq 0 && test $$converter -eq 0
+	wait $$slice; drawn=$$?; wait $$ladder; strip=$$?; wait $$core; macro=$$?; \
+	cat build/signoff-slice.log build/signoff-ladder.log build/signoff-core.log build/signoff-adc.log; \
+	test $$drawn -eq 0 && test $$strip -eq 0 && test $$macro -eq 0 && test $$converter -eq 0
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending

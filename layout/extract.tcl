@@ -8,7 +8,7 @@ proc setting {name default} {
 set layout [setting EXTRACT_LAYOUT build/layout/slice.gds]
 set cell [setting EXTRACT_CELL slice]
 set netlist [setting EXTRACT_NETLIST build/layout/slice_magic.spice]
-set work [file join [file dirname $netlist] magic_ext]
+set work [file join [file dirname $netlist] ${cell}_ext]
 
 if {![file readable $layout]} {
     puts stderr "extract: cannot read $layout"

@@ -4,22 +4,26 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: extract
 
-extract: $(EXTRACT_BUILD)/slice_own.spice
+extract: $(EXTRACT_BUILD)/slice_own.spice $(EXTRACT_BUILD)/core_own.spice
 
 # magic stops a script at its first error, then reads stdin and exits 0, so stdin is closed and the
 # netlist is looked for afterwards
-$(EXTRACT_BUILD)/slice_magic.spice: build/layout/slice.gds layout/extract.tcl
+$(EXTRACT_BUILD)/%_magic.spice: build/layout/%.gds layout/extract.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	EXTRACT_LAYOUT=$< EXTRACT_CELL=slice EXTRACT_NETLIST=$@ \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(EXTRACT_BUILD)/extract.log 2>&1 \
-	  || { tail -n 20 $(EXTRACT_BUILD)/extract.log >&2; exit 1; }
-	@test -s $@ || { echo "no netlist from magic, see $(EXTRACT_BUILD)/extract.log" >&2; exit 1; }
+	EXTRACT_LAYOUT=$< EXTRACT_CELL=$* EXTRACT_NETLIST=$@ \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(EXTRACT_BUILD)/$*_extract.log 2>&1 \
+	  || { tail -n 20 $(EXTRACT_BUILD)/$*_extract.log >&2; exit 1; }
+	@test -s $@ || { echo "no netlist from magic, see $(EXTRACT_BUILD)/$*_extract.log" >&2; exit 1; }
 
 # the simulated netlist: parallel units merged, dummies and zero capacitors dropped, couplings under
 # 0.1 fF grounded on both nets except those of the clocks and latch outputs into the latch and preamplifier
 $(EXTRACT_BUILD)/slice_own.spice: $(EXTRACT_BUILD)/slice_magic.spice scripts/merge_units.py analog/slice.sp
 	$(PYTHON) scripts/merge_units.py --prune $< $@
+
+# the core's simulated netlist: parallel units merged, every capacitor kept
+$(EXTRACT_BUILD)/core_own.spice: $(EXTRACT_BUILD)/core_magic.spice scripts/merge_units.py analog/core.sp
+	$(PYTHON) scripts/merge_units.py --schematic analog/core.sp --cell core $< $@
 
 .PHONY: couplings
 

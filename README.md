@@ -110,7 +110,7 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 
 ## Layout
 
-Every analog block is drawn in Magic by a script under layout/ from the kit's device generators, and `make layout` writes the GDS files into build/layout. No GDS is committed. The slices stand side by side at a pitch of 26.9 um, set in layout/floorplan.tcl. The drawn slice is 25.62 um wide, and two device wells reach its edges, so slices closer than 26.89 um break nwell.2a. `make review-pitch` checks three abutted slices at each pitch tried in Magic's full rules and the kit's KLayout deck (doc/notes/slice-pitch-wells.md). The ladder is a strip of eighteen such pitches (483.6 by 66.0 um) that runs along the slices' input ends, with a dummy segment at each end and a dummy unit row on each long side, and every tap leaves it on metal3 straight above the tap pin of its slice (datasheet, "Reference ladder"). The core, which places the slices, the ladder, the bias reference and the clock buffer together, is not drawn yet.
+Every analog block is drawn in Magic by a script under layout/ from the kit's device generators, and `make layout` writes the GDS files into build/layout. No GDS is committed. The slices stand side by side at a pitch of 26.9 um, set in layout/floorplan.tcl. The drawn slice is 25.62 um wide, and two device wells reach its edges, so slices closer than 26.89 um break nwell.2a. `make review-pitch` checks three abutted slices at each pitch tried in Magic's full rules and the kit's KLayout deck (doc/notes/slice-pitch-wells.md). The ladder is a strip of eighteen such pitches (483.6 by 66.0 um) that runs along the slices' input ends, with a dummy segment at each end and a dummy unit row on each long side, and every tap leaves it on metal3 straight above the tap pin of its slice (datasheet, "Reference ladder"). The analog core (layout/core.tcl) places the fifteen slices at that pitch under the ladder, with the bias reference and the clock buffer in the empty pitch at the ladder's west end, and joins them with straight wires on fixed tracks and no router (datasheet, "Macro"). It has its own configuration, signoff/core.toml: DRC in Magic and KLayout, LVS in Netgen against analog/core.sp, and a row on the core alone simulated from make extract's merged netlist of the core.
 
 ## Pins and calibration
 
@@ -118,15 +118,15 @@ The pins, the conversion timing, the calibration sequence and the power-up rule 
 
 ## Using it
 
-The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer), on signoff/ladder.toml (the drawn ladder) and on signoff/adc.toml (the converter).
+The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer), on signoff/ladder.toml (the drawn ladder), on signoff/core.toml (the analog core) and on signoff/adc.toml (the converter).
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
-| `make layout` | Draws the slice, the bias reference, the clock buffer and the ladder into build/layout |
-| `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
+| `make layout` | Draws the slice, the bias reference, the clock buffer, the ladder and the core into build/layout |
+| `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice, and extracts the core and merges its parallel units into build/layout/core_own.spice with every capacitor kept |
 | `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
-| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml and signoff/adc.toml side by side, printing the converter's log last |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml, signoff/core.toml and signoff/adc.toml side by side, printing the converter's log last |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make review-pitch` | Magic's full DRC and the kit's KLayout DRC of three abutted slices at each pitch tried (doc/review/review-pitch.txt); it fails unless the pitch in layout/floorplan.tcl is clean |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
