@@ -24,7 +24,7 @@ all: netlist logic layout extract
 
 netlist: analog/adc.sp analog/core.sp
 
-analog/adc.sp: scripts/gen_adc.py
+analog/adc.sp: scripts/gen_adc.py analog/wire_loads.txt
 	$(PYTHON) scripts/gen_adc.py > $@
 
 analog/core.sp: scripts/gen_adc.py

@@ -25,6 +25,17 @@ $(EXTRACT_BUILD)/slice_own.spice: $(EXTRACT_BUILD)/slice_magic.spice scripts/mer
 $(EXTRACT_BUILD)/core_own.spice: $(EXTRACT_BUILD)/core_magic.spice scripts/merge_units.py analog/core.sp
 	$(PYTHON) scripts/merge_units.py --schematic analog/core.sp --cell core $< $@
 
+.PHONY: wire-loads
+
+# The top level's wire loads, from the core's extraction less the blocks' as the converter benches
+# simulate them. The table is committed and read by scripts/gen_adc.py, so it is written only on request.
+wire-loads: $(EXTRACT_BUILD)/core_own.spice $(EXTRACT_BUILD)/slice_own.spice \
+		$(foreach cell,ladder bias clock,$(EXTRACT_BUILD)/$(cell)_magic.spice) scripts/wire_loads.py
+	$(PYTHON) scripts/wire_loads.py $(EXTRACT_BUILD)/core_own.spice analog/wire_loads.txt \
+	  $(foreach cell,core slice preamp trim_bank latch ladder bias clock,--schematic analog/$(cell).sp) \
+	  --block slice=$(EXTRACT_BUILD)/slice_own.spice \
+	  $(foreach cell,ladder bias clock,--block $(cell)=$(EXTRACT_BUILD)/$(cell)_magic.spice)
+
 .PHONY: couplings
 
 # couplings of clk and clkb into the two sides of the latch, from the merged netlist

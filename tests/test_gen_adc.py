@@ -36,7 +36,7 @@ def test_core_subcircuit_carries_every_port_once():
 
 
 def test_core_joins_the_blocks_as_the_top_level_does():
-    top = instances(gen_adc.netlist())
+    top = instances(gen_adc.netlist(gen_adc.wire_loads()))
     core = instances(gen_adc.core())
     assert len(core) == 3 + 15
     renamed = {"0": "vss", "adc_clk": "clk_out"}
