@@ -268,6 +268,12 @@ for {set k 1} {$k <= $slices} {incr k} {
 net_text nbias metal2 [expr {[slice_x 1] - 14.0}] $nbias_y
 net_text clk_out metal2 [expr {[slice_x 1] - 14.0}] $clk_y
 
+# the south-west corner to the origin, as a macro is placed
+select top cell
+select area
+move n [grid [expr {-$south}]]um
+select clear
+
 select top cell
 units microns
 lassign [box values] x1 y1 x2 y2

@@ -41,9 +41,10 @@ def main(gds, png, long_side):
     view.zoom_box(box.enlarged(1.0, 1.0))
 
     # the picture keeps the cell's aspect ratio, its longer side long_side pixels
-    scale = long_side / max(box.width(), box.height())
-    width = max(200, int(scale * box.width()))
-    height = max(200, int(scale * box.height()))
+    if box.height() >= box.width():
+        width, height = max(200, int(long_side * box.width() / box.height())), long_side
+    else:
+        width, height = long_side, max(200, int(long_side * box.height() / box.width()))
     view.save_image(png, width, height)
 
 

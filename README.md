@@ -56,6 +56,12 @@ The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the lad
 |---|---|---|---|---|---|---|---|---|
 | largest tap error against the ideal division between stiff references, extracted ladder, under mismatch | extracted ladder | at most 0.05 | 0.0082813 | LSB | slow sample 21 | 0.0016719 | 0.0082813 | met |
 
+The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), from `signoff run signoff/core.toml` outside CI, which ended in SIGNOFF PASS. It is the project's own row, at the operating point at tt, slow and fast (datasheet, "Macro"):
+
+| Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| largest tap error against the ideal division between stiff references, extracted core with every slice on its tap, operating point | extracted core | at most 0.05 | 0.0046997 | LSB | fast | 9.8707e-07 | 0.0046997 | met |
+
 The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cal_supply_ma | cpu_s |
@@ -106,7 +112,7 @@ The CI run took 3068 s, against the 30 minute aim and the 45 minute bound of the
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
 | model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params (model/README.md) |
-| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference, the clock buffer and the ladder from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
+| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference, the clock buffer and the ladder from the kit's device generators (doc/plots/slice_layout.png), assemble them into the analog core (doc/plots/core_layout.png), extract the slice and the core, and write the core's LEF |
 
 ## Layout
 
@@ -123,8 +129,10 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
-| `make layout` | Draws the slice, the bias reference, the clock buffer, the ladder and the core into build/layout |
+| `make layout` | Draws the slice, the bias reference, the clock buffer, the ladder and the core into build/layout, and writes the core's abstract, build/layout/core.lef |
 | `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice, and extracts the core and merges its parallel units into build/layout/core_own.spice with every capacitor kept |
+| `make wire-loads` | Writes analog/wire_loads.txt, the top level's wire loads from the core's extraction less the blocks' own, which scripts/gen_adc.py reads into analog/adc.sp |
+| `make layout-png` | Draws doc/plots/slice_layout.png and doc/plots/core_layout.png from the built layouts |
 | `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
 | `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml, signoff/core.toml and signoff/adc.toml side by side, printing the converter's log last |
 | `make review` | The runs behind the design review findings, with results in doc/review |

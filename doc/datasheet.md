@@ -221,6 +221,48 @@ Records too long for CI run on the model with these parameter files (`make model
 
 The residual offset runs 1,000 model converters a corner, each unit of the trim banks with a seeded current error of 18.3 % sigma, derived from the trim steps measured over 16 mismatch samples (`make review-s2`, model/README.md). One slice in 15,000 at tt and one at fast end 8 and 9 uV above the residual_offset limit of 2.5 mV, beside a trim boundary whose unit exchange carries a large error, so about one converter in a thousand holds such a slice. With the latch's share added to the raw offsets (about 5.8 mV sigma in all, doc/review/model-residual-latch.txt) no slice of 15,000 a corner ends above 2.5 mV, the worst at 2.18, 1.74 and 2.35 mV, so the tail depends on the draws near those boundaries. The sign-off row, 16 transistor samples a corner, is met with 1.275 mV; the tail is listed in signoff/pending. The unit spread and these model runs predate the flat extraction and the latch's redrawn clock tracks, and were not rerun. The search runs with the model's noise term, and the residual is read from the threshold without it. The model's raw offsets leave out the latch's mismatch.
 
+## Macro
+
+The analog core is the macro core (layout/core.tcl), 484.03 um wide and 288.00 um high, with its origin at the south-west corner. The fifteen slices stand at the 26.9 um pitch with their input ends up, slice k centred 26.9 (k + 1) um from the west edge. The ladder strip runs along the north edge, and each tap runs straight down on metal3 into the tap and tapn tracks of its slice. The bias reference and the clock buffer fill the empty pitch under the ladder's west end. The logic is not part of the macro and is placed along the south edge, where cal, the trim lines and the decisions leave the core. The schematic is analog/core.sp, typed out by `scripts/gen_adc.py --core` from the same instance lines as analog/adc.sp.
+
+Every wire of the core is straight and lies on a fixed track, and no router is used. vin, nbias and the buffered clock run along the slices on metal2, each on the track that the slice uses for that net, at 214.28 um, 193.21 um and 18.71 um above the south edge. cal runs on metal4 at 120 um and leaves by a metal3 column at the west end. The trim lines leave the slices on metal4 and the decisions on metal3, straight down to the south edge. The supply grid is made of the slices' own metal3 supply columns and four metal4 straps 2 um wide across the trim arrays (vdd at 95 and 155 um, vss at 85 and 145 um), fed by two metal3 columns 2 um wide at the west end. The vss column also takes the ladder's substrate rails. Metal5 is not used.
+
+| Pin | Order | Side | Layer | Width (um) | Position (um) |
+|---|---|---|---|---|---|
+| vdd | 1 | south | met3 | 2.0 | 33.0 to 35.0 from the west edge |
+| vss | 2 | south | met3 | 2.0 | 36.0 to 38.0 from the west edge |
+| vin | 3 | west | met2 | 0.32 | 214.28 from the south edge |
+| refp | 4 | north | met4 | 0.4 | 456.855 from the west edge |
+| refn | 5 | north | met4 | 0.4 | 26.455 from the west edge |
+| clk | 6 | west | met4 | 0.4 | 26.18 from the south edge |
+| cal | 7 | south | met3 | 0.34 | 31.5 from the west edge |
+| t[7(k - 1) + b], k = 1 to 15, b = 0 to 6 | 8 to 112 | south | met4 | 0.4 | 26.9 (k + 1) + d from the west edge, d = -4.2, -2.8, -0.7, 5.6, 4.2, 2.8 and 1.4 um for b = 0 to 6 |
+| qk, k = 1 to 15 | 113 to 127 | south | met3 | 0.34 | 26.9 (k + 1) - 9.8 from the west edge |
+
+The order is the port order of analog/core.sp. vdd and vss come first, because ngspice 45 loses a subcircuit port whose node has the name of a .param (vdd) at position 100 or later on the instance line (design review R37).
+
+`make layout` writes the abstract, build/layout/core.lef, with Magic's `lef write -hide` (layout/lef.tcl). It is a CLASS BLOCK macro of 484.03 by 288.00 um with its origin at 0, 0. Each pin is its drawn metal from the edge inwards, and every other shape lies under one obstruction a layer with the pins cut out, so that no router crosses the slices.
+
+signoff/core.toml checks the macro. It passes Magic's full rules and the kit's KLayout deck with no error, LVS in Netgen against analog/core.sp, and signoff's comparison of the abstract with the layout. Its row on the core alone is simulated from make extract's netlist of the core, in which the slices' identical parallel units are merged and every capacitor is kept (1,611 instances and 15,748 capacitors from Magic's 7,278 devices, the ladder's resistors as drawn). The bench (benches/core_taps.sp) holds refp at 1.0 V, refn at 0.8 V and vin at 0.9 V with the clock, cal and every trim bit low, and reads each tap at the operating point against the ideal division, in LSB of 12.5 mV. In `signoff run signoff/core.toml`, which ended in SIGNOFF PASS:
+
+| Corner | Largest tap error | nbias |
+|---|---|---|
+| tt, 27 C | 3.8e-6 LSB | 718.2 mV |
+| slow (ss, res high, -40 C) | 1.0e-6 LSB | 765.4 mV |
+| fast (ff, res low, 125 C) | 0.0047 LSB | 657.6 mV |
+
+The limit is the ladder's own, 0.05 LSB. At fast every tap reads high and tap 8 the most (59 uV), as a leakage current into every tap would give, such as that of the off input switches, whose midpoints are pulled to vdd.
+
+The wire loads of the converter's top level (analog/adc.sp) come from the core's extraction less what the blocks' own extractions already hold on each net: make extract's netlist of the slice, and Magic's extractions of the ladder, the bias reference and the clock buffer. `make wire-loads` writes them into analog/wire_loads.txt, which scripts/gen_adc.py reads. They replace the earlier estimates:
+
+| Net | Core (fF) | Blocks (fF) | Wire (fF) | Estimate before (fF) |
+|---|---|---|---|---|
+| vin | 70.29 | 10.37 | 59.92 | 37.5 |
+| buffered clock | 152.05 | 131.17 | 20.88 | 37.5 |
+| nbias | 165.02 | 139.24 | 25.78 | 37.5 |
+| taps 1 to 14, each | 46.47 | 44.62 | 1.85 | 3.0 |
+| tap 15 | 46.14 | 44.62 | 1.53 | 3.0 |
+
 ## Plots
 
 Transfer and DNL of the converter at tt (adc_ramp on the extracted slice, CI run named in the README):
@@ -242,3 +284,7 @@ Offset change of each planted share over temperature with the 27 C code held (`m
 Layout of the slice (layout/slice.tcl, `make layout`):
 
 ![slice layout](plots/slice_layout.png)
+
+Layout of the analog core (layout/core.tcl, `make layout-png`), with metal4 in grey:
+
+![core layout](plots/core_layout.png)
