@@ -253,7 +253,7 @@ signoff/core.toml checks the macro. It passes Magic's full rules and the kit's K
 
 The limit is the ladder's own, 0.05 LSB. At fast every tap reads high and tap 8 the most (59 uV), as a leakage current into every tap would give, such as that of the off input switches, whose midpoints are pulled to vdd.
 
-The wire loads of the converter's top level (analog/adc.sp) come from the core's extraction less what the blocks' own extractions already hold on each net: make extract's netlist of the slice, and Magic's extractions of the ladder, the bias reference and the clock buffer. `make wire-loads` writes them into analog/wire_loads.txt, which scripts/gen_adc.py reads. They replace the earlier estimates:
+The wire loads of the converter's top level (analog/adc.sp) come from the core's extraction less what the blocks' own extractions already hold on each net: make extract's netlist of the slice, and Magic's extractions of the ladder, the bias reference and the clock buffer. `make wire-loads` writes them into analog/wire_loads.txt, which scripts/gen_adc.py reads. They replace the earlier estimates. One adc_ramp run at tt with them converted the ramp with no code fault, a DNL of 0.1024 LSB (the ramp's resolution), a calibration time of 0.285 us and 1.681 mA in conversion (doc/review/review-core-ramp.txt).
 
 | Net | Core (fF) | Blocks (fF) | Wire (fF) | Estimate before (fF) |
 |---|---|---|---|---|
