@@ -56,7 +56,7 @@ The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the lad
 |---|---|---|---|---|---|---|---|---|
 | largest tap error against the ideal division between stiff references, extracted ladder, under mismatch | extracted ladder | at most 0.05 | 0.0082813 | LSB | slow sample 21 | 0.0016719 | 0.0082813 | met |
 
-The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), from `signoff run signoff/core.toml` outside CI, which ended in SIGNOFF PASS. It is the project's own row, at the operating point at tt, slow and fast (datasheet, "Macro"):
+The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), from `signoff run signoff/core.toml` on commit 99d5c46 outside CI, which ended in SIGNOFF PASS. It is the project's own row, at the operating point at tt, slow and fast (datasheet, "Macro"):
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
