@@ -19,8 +19,20 @@ proc pin {cell net} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
+# the cell's box in its own coordinates
+proc extent {cell} {
+    load $cell
+    select top cell
+    units microns
+    set found [box values]
+    units internal
+    return $found
+}
+
 set slices 15
 set bits 7
+set slice_half [lindex [extent slice] 2]
+set ladder_height [lindex [extent ladder] 3]
 foreach net {vin tap tapn cal clk nbias q vdd vss t0 t1 t2 t3 t4 t5 t6} {
     set slice_pin($net) [pin slice $net]
 }
@@ -114,8 +126,9 @@ for {set k 1} {$k <= $slices} {incr k} {
     hwire m3 $bar_y [expr {$x - 0.2}] [expr {$xn + 0.2}] 0.2
 }
 
-# vin, nbias and the clock along the slices, each on the slice's own metal2 track
-set slice_east [expr {[slice_x $slices] + 12.81}]
+# vin, nbias and the clock along the slices, each on the slice's own metal2 track and on into the
+# last slice's track
+set slice_east [expr {[slice_x $slices] + $slice_half}]
 lassign $slice_pin(vin) vin_dx vin_y
 hwire m2 $vin_y 0 [expr {[slice_x $slices] + $vin_dx + 0.2}] 0.16
 
@@ -136,7 +149,7 @@ via3 $clk_in_x $clk_pin_y
 hwire m4 $clk_pin_y 0 [expr {$clk_in_x + 0.2}] 0.2
 
 # references up across the ladder to the north edge on metal4
-set north [expr {$ladder_y + 66.0}]
+set north [expr {$ladder_y + $ladder_height}]
 foreach net {refp refn} {
     set x [lindex $ladder_pin($net) 0]
     via3 $x [expr {$ladder_y + 3.0}]
@@ -151,7 +164,7 @@ vwire m3 $cal_x $cal_y $south 0.17
 vwire m3 $vdd_x [lindex [at $bias_at $bias_pin(vdd)] 1] $south $supply_half
 vwire m3 $vss_x [expr {$ladder_y + [lindex $ladder_pin(vss) 1] + 0.3}] $south $supply_half
 
-# ladder rails, on metal1 with taps along both long sides
+# the ladder's vss rail, on metal1, up to the vss column
 set rail_y [expr {$ladder_y + [lindex $ladder_pin(vss) 1]}]
 foreach dx {-0.6 0 0.6} {
     via1 [expr {$vss_x + $dx}] $rail_y

@@ -16,7 +16,7 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending, except the pitch of the slices and the drawn reference ladder (below), which no CI run has covered yet.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e47da12 with an empty HOME (3068 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e47da12 change documents, review records and signoff/pending, except the pitch of the slices, the drawn reference ladder, the analog core and the top level's wire loads from it (below), which no CI run has covered yet.
 
 Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder was not drawn in that run, so the whole-converter rows also simulated its schematic, and signoff marked them "on the schematic" for that reason; the model's rows were marked so because the model bench took the ladder's parameters from its schematic. The ladder is now drawn, and signoff/adc.toml simulates it from its extraction too. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
 
