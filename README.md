@@ -56,6 +56,12 @@ The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the lad
 |---|---|---|---|---|---|---|---|---|
 | largest tap error against the ideal division between stiff references, extracted ladder, under mismatch | extracted ladder | at most 0.05 | 0.0082813 | LSB | slow sample 21 | 0.0016719 | 0.0082813 | met |
 
+The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), from `signoff run signoff/core.toml` on commit 99d5c46 outside CI, which ended in SIGNOFF PASS. It is the project's own row, at the operating point at tt, slow and fast (datasheet, "Macro"):
+
+| Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| largest tap error against the ideal division between stiff references, extracted core with every slice on its tap, operating point | extracted core | at most 0.05 | 0.0046997 | LSB | fast | 9.8707e-07 | 0.0046997 | met |
+
 The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row. Against the CI run of commit e47da12, with the same benches and netlists, three DNL samples differ by less than a ramp step (slow sample 1 0.0853 against 0.0938 LSB, slow sample 3 0.1318 against 0.1250, tt sample 3 0.1250 against 0.1181): ngspice does not repeat a whole-converter run exactly when the comparators dither about their crossings.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cal_supply_ma | cpu_s |
@@ -102,14 +108,15 @@ The CI run took 2399 s, within the 45 minute bound of the cost work and above it
 | trim_bank | analog/trim_bank.sp | Counts of the load unit, 32, 16, 8, 8, 4, 2 and 1, each behind its own switch |
 | latch | analog/latch.sp | StrongARM evaluated from the supply, pfet_01v8_lvt inputs 10/0.5 um, local clock inverter, NAND SR latch and output inverter |
 | slice | analog/slice.sp | nfet_03v3_nvt T-switches from vin and from the tap, the midpoint of the open one pulled to VDD, preamp, code and complement banks, half-step unit, latch |
+| core | analog/core.sp | Ladder, bias, clock buffer and fifteen slices without the logic, as drawn in layout/core.tcl, typed out by scripts/gen_adc.py --core |
 | adc | analog/adc.sp | Top, typed out by scripts/gen_adc.py |
 | logic | logic/*.sv | Reset synchroniser, fifteen searches, encoder and output register, clock gate of the search registers (logic/README.md) |
 | model | model/adc_model.sv | Real-number model of the converter around the same logic RTL, with its parameters per corner in model/params and its testbenches, scripts and make targets in model (model/README.md) |
-| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference, the clock buffer and the ladder from the kit's device generators (doc/plots/slice_layout.png), and extract the slice |
+| layout | layout/*.tcl | Magic scripts that draw the slice, the bias reference, the clock buffer and the ladder from the kit's device generators (doc/plots/slice_layout.png), assemble them into the analog core (doc/plots/core_layout.png), extract the slice and the core, and write the core's LEF |
 
 ## Layout
 
-Every analog block is drawn in Magic by a script under layout/ from the kit's device generators, and `make layout` writes the GDS files into build/layout. No GDS is committed. The slices stand side by side at a pitch of 26.9 um, set in layout/floorplan.tcl. The drawn slice is 25.62 um wide, and two device wells reach its edges, so slices closer than 26.89 um break nwell.2a. `make review-pitch` checks three abutted slices at each pitch tried in Magic's full rules and the kit's KLayout deck (doc/notes/slice-pitch-wells.md). The ladder is a strip of eighteen such pitches (483.6 by 66.0 um) that runs along the slices' input ends, with a dummy segment at each end and a dummy unit row on each long side, and every tap leaves it on metal3 straight above the tap pin of its slice (datasheet, "Reference ladder"). The core, which places the slices, the ladder, the bias reference and the clock buffer together, is not drawn yet.
+Every analog block is drawn in Magic by a script under layout/ from the kit's device generators, and `make layout` writes the GDS files into build/layout. No GDS is committed. The slices stand side by side at a pitch of 26.9 um, set in layout/floorplan.tcl. The drawn slice is 25.62 um wide, and two device wells reach its edges, so slices closer than 26.89 um break nwell.2a. `make review-pitch` checks three abutted slices at each pitch tried in Magic's full rules and the kit's KLayout deck (doc/notes/slice-pitch-wells.md). The ladder is a strip of eighteen such pitches (483.6 by 66.0 um) that runs along the slices' input ends, with a dummy segment at each end and a dummy unit row on each long side, and every tap leaves it on metal3 straight above the tap pin of its slice (datasheet, "Reference ladder"). The analog core (layout/core.tcl) places the fifteen slices at that pitch under the ladder, with the bias reference and the clock buffer in the empty pitch at the ladder's west end, and joins them with straight wires on fixed tracks and no router (datasheet, "Macro"). It has its own configuration, signoff/core.toml: DRC in Magic and KLayout, LVS in Netgen against analog/core.sp, and a row on the core alone simulated from make extract's merged netlist of the core.
 
 ## Pins and calibration
 
@@ -117,16 +124,18 @@ The pins, the conversion timing, the calibration sequence and the power-up rule 
 
 ## Using it
 
-The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer), on signoff/ladder.toml (the drawn ladder) and on signoff/adc.toml (the converter).
+The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Yosys, OpenROAD and its flow scripts in $FLOW_HOME, and the sky130A kit in $PDK_ROOT. Magic and Netgen draw and check the layout. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off, on signoff/slice.toml (the drawn slice, bias reference and clock buffer), on signoff/ladder.toml (the drawn ladder), on signoff/core.toml (the analog core) and on signoff/adc.toml (the converter).
 
 | Command | What it does |
 |---|---|
 | `make` | Types out analog/adc.sp, builds the logic images, draws the layout and extracts the slice, as `make all` does |
 | `make sim` | Builds the logic and simulates the whole ADC at the typical corner: it calibrates from reset with vin at 0 V, converts a 1.25 mV ramp and prints the transitions, the DNL of each code, code faults, calibration time and supply current |
-| `make layout` | Draws the slice, the bias reference, the clock buffer and the ladder into build/layout |
-| `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice |
+| `make layout` | Draws the slice, the bias reference, the clock buffer, the ladder and the core into build/layout, and writes the core's abstract, build/layout/core.lef |
+| `make extract` | Extracts the drawn slice flat with Magic, merges its parallel units and prunes it into build/layout/slice_own.spice, and extracts the core and merges its parallel units into build/layout/core_own.spice with every capacitor kept |
+| `make wire-loads` | Writes analog/wire_loads.txt, the top level's wire loads from the core's extraction less the blocks' own, which scripts/gen_adc.py reads into analog/adc.sp |
+| `make layout-png` | Draws doc/plots/slice_layout.png and doc/plots/core_layout.png from the built layouts |
 | `make couplings` | Prints the couplings of clk and clkb into the two sides of the latch (on and op, dn and dp) from make extract's netlist |
-| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml and signoff/adc.toml side by side, printing the converter's log last |
+| `make test` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/slice.toml, signoff/ladder.toml, signoff/core.toml and signoff/adc.toml side by side, printing the converter's log last |
 | `make review` | The runs behind the design review findings, with results in doc/review |
 | `make review-pitch` | Magic's full DRC and the kit's KLayout DRC of three abutted slices at each pitch tried (doc/review/review-pitch.txt); it fails unless the pitch in layout/floorplan.tcl is clean |
 | `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners |
