@@ -277,3 +277,7 @@ The ladder strip and the core bring cases of their own, each checked by a run.
      - The port limit of R37 applies to any subcircuit of 100 ports or more, such as the core.
      - vdd and vss are the core's first ports.
      - ``review-r37`` (doc/review/review-r37.txt).
+   * - F3
+     - The taps must reach fifteen slices across the strip without a router, and a wire that loads or leaks onto a tap moves that slice's threshold.
+     - Each tap leaves the ladder on metal3 straight above its slice's tap pin and runs down into the slice's tap and tapn tracks (layout/core.tcl).
+     - signoff/core.toml (LVS of the core against analog/core.sp, and its row core_tap_error on make extract's netlist of the core at tt, slow and fast): the largest tap error is 3.8e-6, 1.0e-6 and 0.0047 LSB against the 0.05 LSB limit, and the tap wires add 1.5 to 1.9 fF each to the top level (``make wire-loads``, datasheet, "Macro").
