@@ -16,22 +16,22 @@ The analog blocks are transistor-level ngspice netlists on the sky130A kit. The 
 
 ## Results
 
-The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit e84605c with an empty HOME (2399 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run signoff/slice.toml` and `signoff run signoff/adc.toml` both end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units on sndr (21.18 to 21.69 dB), and the missing MSB unit of the complement bank on lvs of the drawn slice. The commits after e84605c change documents, review records and signoff/pending, except the pitch of the slices and the drawn reference ladder (below), which no CI run has covered yet.
+The tables are signoff's spec/table.md from `.ci/run` on a clean clone of commit 568961c with an empty HOME (3520 s wall on 8 cores, exit 0), with a column added that names what each row simulates. `signoff run` of signoff/slice.toml, signoff/ladder.toml, signoff/core.toml and signoff/adc.toml all end in SIGNOFF PASS, with every planted fault caught: the latch tail at a tenth of its width on decision_time (3.46 and 4.15 ns at slow, -40 C and 125 C), the search's polarity on logic_failures (164), the bottom ladder segment with half its units, in its schematic and its layout, on sndr (21.18 to 21.69 dB), the missing MSB unit of the complement bank on lvs of the drawn slice, and a ladder segment drawn with seven units on lvs of the drawn ladder.
 
-Every transistor bench of signoff/adc.toml simulates the drawn slice, bias reference and clock buffer from their extracted layouts (capacitance only). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The reference ladder was not drawn in that run, so the whole-converter rows also simulated its schematic, and signoff marked them "on the schematic" for that reason; the model's rows were marked so because the model bench took the ladder's parameters from its schematic. The ladder is now drawn, and signoff/adc.toml simulates it from its extraction too. The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
+Every transistor bench of signoff/adc.toml simulates the drawn slice, ladder, bias reference and clock buffer from their extracted layouts (capacitance only), and the top level's wire loads on vin, the clock, nbias and the taps come from the extraction of the drawn core less what the blocks' own extractions hold (datasheet, "Macro"). The slice comes from make extract's netlist, Magic's flat extraction of the slice with its identical parallel units merged, its dummies and zero capacitors dropped, and its couplings under 0.1 fF moved to ground on both of their nets, except those of clk, clkb, q, qs and qr into the latch and the preamplifier. Every net keeps its junction area and its capacitance. The converter benches bound the time step at 150 ps with device bypass (doc/review/review-convergence.txt). The stretch rows gate nothing, and offset_span_stretch is missed (datasheet, "Trim temperature law"). powerup_function and decision_time_crossing are the project's own rows here. signoff/slice.toml judges the locked decision row on signoff's own flat extraction of the drawn slice, which checks the merged netlist that the converter benches simulate.
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| whole ADC calibrates from reset and converts a ramp, typical corner (transistors) | extracted slice, ladder, bias and clock | at most 0 | 0 |  | tt | 0 | 0 | met |
+| whole ADC calibrates from reset and converts a ramp, every corner (transistors) | extracted slice, ladder, bias and clock | at most 0 | 0 |  | tt | 0 | 0 | met |
 | residual offset after calibration at the run's temperature, single slice with the search, under mismatch (transistors) | extracted slice, bias and clock | at most 2.5 | 1.275 | mV | fast sample 12 | 0.075 | 1.275 | met |
 | residual offset change with the 27 C codes held at -40 C and 125 C, under mismatch (transistors) | extracted slice, bias and clock | at most 5 | 2.85 | mV | tt sample 11 | 0.1 | 2.85 | met |
-| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.2126 | LSB | tt sample 2 | 0.0853 | 0.2126 | met on the schematic |
-| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic |
+| DNL after calibration, whole ADC, 1.25 mV ramp steps at 100 MS/s, under mismatch (transistors) | extracted slice, ladder, bias and clock | at most 0.5 | 0.2126 | LSB | slow sample 3 | 0.1111 | 0.2126 | met |
+| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, ladder, bias and clock | at most 1 | 0.285 | us | tt | 0.285 | 0.285 | met |
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V (extracted slice once drawn) | extracted slice, bias and clock | at most 3 | 2.2195 | ns | slow temp=125 | 1.7173 | 2.2195 | met |
-| supply current at 100 MS/s (transistors) | extracted slice, bias and clock, schematic ladder | at most 2.5 | 1.684 | mA | tt | 1.684 | 1.684 | met on the schematic |
-| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model, parameters from the extracted slice, bias and clock and the schematic ladder | at least 23 | 23.94 | dB | fast | 23.94 | 24.66 | met on the schematic |
-| model transition levels against the transistors at the same trim codes | model, and extracted slice, bias and clock with the schematic ladder | at most 0.25 | 0.0111 | LSB | fast | 0.0109 | 0.0111 | met on the schematic |
+| supply current at 100 MS/s (transistors) | extracted slice, ladder, bias and clock | at most 2.5 | 1.6809 | mA | tt | 1.6809 | 1.6809 | met |
+| SNDR, -0.5 dBFS coherent sine near 3 MHz (model) | model, parameters from the extracted slice, ladder, bias and clock | at least 23 | 23.94 | dB | fast | 23.94 | 24.66 | met |
+| model transition levels against the transistors at the same trim codes | model, and extracted slice, ladder, bias and clock | at most 0.25 | 0.0111 | LSB | fast | 0.0109 | 0.0111 | met |
 | bias current within 5% of its final value after VDD crosses 90% of its level, fast and slow supply ramps (transistors) | extracted bias | at most 5 | 0.09853 | us | slow ramp_us=0.1 | 0.07808 | 0.09853 | met |
 | self-checking logic bench around the model (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset (Icarus) | RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -40,8 +40,8 @@ Every transistor bench of signoff/adc.toml simulates the drawn slice, bias refer
 | worst hold slack at slow and fast corners with a 5% derate | routed logic | at least 0 | 0.121 | ns | tt | 0.121 | 0.121 | met |
 | comparator input-referred noise, an estimate from .noise | extracted slice, bias and clock | no limit | 220 | uV | tt | 186.85 | 272.9 | measured (stretch) |
 | residual offset drift over -40 C to 125 C with the 27 C codes held (transistors) | extracted slice, bias and clock | at most 2 | 5.35 | mV | tt sample 11 | 0.15 | 5.35 | missed (stretch) |
-| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, bias and clock, schematic ladder | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met on the schematic (stretch) |
-| whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | extracted slice, bias and clock, schematic ladder | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| calibration done after reset release, 100 MHz clock (transistors) | extracted slice, ladder, bias and clock | at most 0.5 | 0.285 | us | tt | 0.285 | 0.285 | met (stretch) |
+| whole ADC after a 1 us VDD ramp with rst_n released 1 us after VDD reaches 90 %, calibrates and converts the ramp (transistors) | extracted slice, ladder, bias and clock | at most 0 | 0 |  | tt | 0 | 0 | met |
 | decision at 1 mV overdrive after the latch clock edge, ss, 1.62 V, resistors and capacitors low, lowest and highest taps, extracted slice | extracted slice, bias and clock | at most 3 | 2.0667 | ns | slow_lowres tap_level=0.8125 temp=125 | 1.6842 | 2.0667 | met |
 
 The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice, bias reference and clock buffer, which also pass DRC in Magic and KLayout and LVS in Netgen):
@@ -50,52 +50,52 @@ The drawn slice alone (signoff/slice.toml, signoff's own extraction of the slice
 |---|---|---|---|---|---|---|---|---|
 | decision at 1 mV overdrive after the latch clock edge, slow corner, 1.62 V, extracted slice | extracted slice, bias and clock | at most 3 | 2.2198 | ns | slow temp=125 | 1.7177 | 2.2198 | met |
 
-The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the ladder, which also passes DRC in Magic and KLayout and LVS in Netgen), from `signoff run signoff/ladder.toml` on commit 8e823ef outside CI, which ended in SIGNOFF PASS with the planted segment of seven units caught by LVS. It is the project's own row, 30 mismatch samples at each of tt, slow and fast:
+The drawn ladder alone (signoff/ladder.toml, signoff's own extraction of the ladder, which also passes DRC in Magic and KLayout and LVS in Netgen), the project's own row with 30 mismatch samples at each of tt, slow and fast:
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | largest tap error against the ideal division between stiff references, extracted ladder, under mismatch | extracted ladder | at most 0.05 | 0.0082813 | LSB | slow sample 21 | 0.0016719 | 0.0082813 | met |
 
-The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), from `signoff run signoff/core.toml` on commit 99d5c46 outside CI, which ended in SIGNOFF PASS. It is the project's own row, at the operating point at tt, slow and fast (datasheet, "Macro"):
+The analog core alone (signoff/core.toml, make extract's merged netlist of the core, which also passes DRC in Magic and KLayout, LVS in Netgen and signoff's check of its LEF), the project's own row at tt, slow and fast:
 
 | Row | Simulated | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | largest tap error against the ideal division between stiff references, extracted core with every slice on its tap, operating point | extracted core | at most 0.05 | 0.0046997 | LSB | fast | 9.8707e-07 | 0.0046997 | met |
 
-The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row. Against the CI run of commit e47da12, with the same benches and netlists, three DNL samples differ by less than a ramp step (slow sample 1 0.0853 against 0.0938 LSB, slow sample 3 0.1318 against 0.1250, tt sample 3 0.1250 against 0.1181): ngspice does not repeat a whole-converter run exactly when the comparators dither about their crossings.
+The twelve adc_ramp runs and the power-up run of the same CI run, as meas/adc_ramp.py printed them, with the CPU time of each run while eight runs shared the machine. supply_ma is the average from cal_done to the end, cal_supply_ma from reset release to cal_done with vin at 0 V. The power-up run steps its staircase by 5 mV, so its DNL is read at 0.4 LSB resolution and is not a row. The DNL samples differ from run to run by up to a ramp step in a code, because ngspice does not repeat a whole-converter run exactly when the comparators dither about their crossings.
 
 | Run | code_faults | dnl_lsb | cal_time_us | supply_ma | cal_supply_ma | cpu_s |
 |---|---|---|---|---|---|---|
-| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7829 | 2.7535 | 659 |
-| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8321 | 2.7920 | 613 |
-| adc_ramp fast sample 2 | 0 | 0.1200 | 0.2850 | 1.8158 | 2.7764 | 571 |
-| adc_ramp fast sample 3 | 0 | 0.1111 | 0.2850 | 1.7488 | 2.7110 | 879 |
-| adc_ramp slow | 0 | 0.0853 | 0.2850 | 1.6015 | 1.8337 | 730 |
-| adc_ramp slow sample 1 | 0 | 0.0853 | 0.2850 | 1.6595 | 1.8849 | 678 |
-| adc_ramp slow sample 2 | 0 | 0.1250 | 0.2850 | 1.6509 | 1.8784 | 663 |
-| adc_ramp slow sample 3 | 0 | 0.1318 | 0.2850 | 1.5484 | 1.7774 | 758 |
-| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6840 | 2.2498 | 708 |
-| adc_ramp tt sample 1 | 0 | 0.1181 | 0.2850 | 1.7374 | 2.3028 | 700 |
-| adc_ramp tt sample 2 | 0 | 0.2126 | 0.2850 | 1.7253 | 2.2891 | 687 |
-| adc_ramp tt sample 3 | 0 | 0.1250 | 0.2850 | 1.6403 | 2.2031 | 679 |
-| adc_vdd_ramp tt | 0 | 0.3548 | 0.2850 | 1.6868 | 2.2561 | 807 |
+| adc_ramp fast | 0 | 0.0000 | 0.2850 | 1.7798 | 2.7491 | 927 |
+| adc_ramp fast sample 1 | 0 | 0.1111 | 0.2850 | 1.8034 | 2.7520 | 1141 |
+| adc_ramp fast sample 2 | 0 | 0.1111 | 0.2850 | 1.7661 | 2.7310 | 1177 |
+| adc_ramp fast sample 3 | 0 | 0.1200 | 0.2850 | 1.7614 | 2.7185 | 1302 |
+| adc_ramp slow | 0 | 0.0853 | 0.2850 | 1.5990 | 1.8300 | 1016 |
+| adc_ramp slow sample 1 | 0 | 0.1250 | 0.2850 | 1.6240 | 1.8438 | 1067 |
+| adc_ramp slow sample 2 | 0 | 0.1181 | 0.2850 | 1.5812 | 1.8151 | 1112 |
+| adc_ramp slow sample 3 | 0 | 0.2126 | 0.2850 | 1.5604 | 1.7847 | 1267 |
+| adc_ramp tt | 0 | 0.1024 | 0.2850 | 1.6809 | 2.2481 | 1013 |
+| adc_ramp tt sample 1 | 0 | 0.1250 | 0.2850 | 1.7042 | 2.2543 | 1046 |
+| adc_ramp tt sample 2 | 0 | 0.1181 | 0.2850 | 1.6647 | 2.2314 | 1062 |
+| adc_ramp tt sample 3 | 0 | 0.1111 | 0.2850 | 1.6518 | 2.2141 | 1050 |
+| adc_vdd_ramp tt | 0 | 0.3548 | 0.2850 | 1.6845 | 2.2502 | 1108 |
 
 The model, agreement and search runs of the same CI run (meas/model_bench.py, meas/agreement.py and meas/slice_search.py; the model's other figures are in the datasheet). No agreement window had to be read again.
 
 | Run | Figure | cpu_s |
 |---|---|---|
-| model fast | sndr_db 23.940 | 145 |
-| model slow | sndr_db 24.660 | 184 |
-| model tt | sndr_db 24.332 | 163 |
-| agreement fast | transition_error_lsb 0.0111 (resolution 0.0111, LSB 11.253 mV, slice 1) | 876 |
-| agreement slow | transition_error_lsb 0.0109 (resolution 0.0109, LSB 11.463 mV, slice 1) | 981 |
-| agreement tt | transition_error_lsb 0.0110 (resolution 0.0110, LSB 11.363 mV, slice 1) | 996 |
-| slice_cal, 48 runs | | 31 to 45 each, 1715 in all |
-| slice_hold, 16 runs | | 78 to 95 each, 1376 in all |
+| model fast | sndr_db 23.940 | 150 |
+| model slow | sndr_db 24.660 | 196 |
+| model tt | sndr_db 24.332 | 169 |
+| agreement fast | transition_error_lsb 0.0111 (resolution 0.0111, LSB 11.253 mV, slice 1) | 1279 |
+| agreement slow | transition_error_lsb 0.0109 (resolution 0.0109, LSB 11.463 mV, slice 1) | 1420 |
+| agreement tt | transition_error_lsb 0.0110 (resolution 0.0110, LSB 11.363 mV, slice 1) | 1360 |
+| slice_cal, 48 runs | | 30 to 74 each, 1906 in all |
+| slice_hold, 16 runs | | 85 to 98 each, 1467 in all |
 
 In conversion the logic draws 0.30 mA at tt, 0.26 mA at slow and 0.36 mA at fast, from report_power on the routed logic with the switching activity of the logic bench's conversion (`make review-r22`, doc/review/review-r22.txt). With the 1.68 mA of analog supply current at tt the IP draws 1.98 mA in conversion, against the specification's 2.5 mA, and 3.52 mA during the 0.285 us of calibration (datasheet, "Supply current").
 
-The CI run took 2399 s, within the 45 minute bound of the cost work and above its 30 minute aim, against 3068 s for commit e47da12 and 6914 s for commit 4ca1e0d. Its three longest runs were agreement at tt (996 s of CPU, in three converter runs at once), agreement at slow (981 s) and adc_ramp fast sample 3 (879 s). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples, and the power-up run, whose row is the project's own, started 25 minutes in and ended last, 38 minutes in; the fault runs took the last 108 s. The CI time is listed in signoff/pending while it is above the aim.
+The CI run took 3520 s, above the 45 minute bound of the cost work. The CI run of commit e84605c, before the ladder and the core were drawn, took 2399 s. The two ran the same number of whole-converter runs with 2 to 3.5 % more iterations each on the drawn ladder and the core's wire loads, but the adc_ramp runs took 927 to 1302 s of CPU each against 571 to 879 s, and the machine itself was slower: the lone-slice run of `make review-convergence` (slice_stair at tt, nothing else on the machine) took 78.1 s of CPU right after this CI run against 61.4 s at the time of the earlier one. Its three longest runs were agreement at slow (1420 s of CPU, in three converter runs at once), agreement at tt (1360 s) and adc_ramp fast sample 3 (1302 s). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples, and the power-up run, whose row is the project's own, started 37 minutes in and ended last, 56 minutes in; the fault runs took the last 169 s. The CI time is listed in signoff/pending.
 
 ## Blocks
 

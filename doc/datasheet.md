@@ -2,7 +2,7 @@
 
 The converter digitises the error voltage of a buck converter at 100 MS/s over a window of 0.8 to 1.0 V, so one LSB is 12.5 mV. Fifteen comparator slices compare vin with the taps of a res_high_po ladder between refp and refn. Each slice trims its own offset at reset release with a 7-bit ratio of its preamplifier's diode loads, so the trim scales with the input pair's Id/gm over temperature. The logic turns the fifteen decisions into code[3:0] through a bubble-correcting thermometer decoder. A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the same logic RTL, with its parameters measured at each corner.
 
-Figures in this datasheet name the run that made them and what it simulated. "Extracted" means the drawn slice, bias reference and clock buffer from their layouts (capacitance only) with the ladder's schematic, as in the sign-off run that the README names, which came before the ladder was drawn. The drawn ladder's own figures are in "Reference ladder". "Schematic" means the netlists of analog/. "Model" means model/adc_model.sv with the parameters of the model bench at that corner. Sign-off figures are from `.ci/run` on a clean clone, whose commit and results the README names.
+Figures in this datasheet name the run that made them and what it simulated. "Extracted" means the drawn slice, ladder, bias reference and clock buffer from their layouts (capacitance only), with the top level's wire loads from the drawn core, as in the sign-off run that the README names. Records made before the ladder was drawn say "with the ladder's schematic". The drawn ladder's own figures are in "Reference ladder". "Schematic" means the netlists of analog/. "Model" means model/adc_model.sv with the parameters of the model bench at that corner. Sign-off figures are from `.ci/run` on a clean clone, whose commit and results the README names.
 
 ## Pins
 
@@ -84,7 +84,7 @@ rst_n must be held low for at least 1 us after VDD reaches 90 % of its level, an
 
 ## Supply current
 
-The macro's VDD feeds the analog blocks and the logic. The analog figures come from adc_ramp on the extracted slice, bias reference and clock buffer with the ladder's schematic, in the sign-off run named in the README: supply_ma is the average VDD current from cal_done to the end of the ramp, that is in conversion, and cal_supply_ma the average from reset release to cal_done. During calibration vin sits at 0 V, so cal_supply_ma holds the current that the input switches' midpoint pull-ups source from VDD into the vin pin ("Input switches", 0.62 mA at tt). The logic's current is report_power on the routed logic with its parasitics and the switching activity of the power testbench (calibration, then 512 conversions of a 2.93 MHz sine), at each corner's own supply (`make review-r22`, doc/review/review-r22.txt). Glitches are not counted, since the gates have no delay in that simulation; the combinational part is 11 % of the total at tt.
+The macro's VDD feeds the analog blocks and the logic. The analog figures come from adc_ramp on the extracted slice, ladder, bias reference and clock buffer, in the sign-off run named in the README: supply_ma is the average VDD current from cal_done to the end of the ramp, that is in conversion, and cal_supply_ma the average from reset release to cal_done. During calibration vin sits at 0 V, so cal_supply_ma holds the current that the input switches' midpoint pull-ups source from VDD into the vin pin ("Input switches", 0.62 mA at tt). The logic's current is report_power on the routed logic with its parasitics and the switching activity of the power testbench (calibration, then 512 conversions of a 2.93 MHz sine), at each corner's own supply (`make review-r22`, doc/review/review-r22.txt). Glitches are not counted, since the gates have no delay in that simulation; the combinational part is 11 % of the total at tt.
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -195,7 +195,7 @@ The parameters at each corner, from model/params (the model bench's runs that `m
 
 ### Agreement with the transistors
 
-The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. The transistor run uses the extracted slice, bias reference and clock buffer with the ladder's schematic, with no search and no noise, and reads each comparator's own decision, q1 to q15. The model's thresholds come first, and each comparator is read in 0.25 mV steps within 1.25 mV of its model threshold, its window laid end to end with the others in three converter runs at once (slices 1 to 5, 6 to 10, 11 to 15). A comparator dithers over one or two of these fine steps about its crossing, so its transition is the first level of its window plus the count of 0 decisions less half a step. A window whose ends do not read 0 and 1 is read once more within half an LSB of the model's threshold, and a comparator that still does not turn inside it fails the run, since its difference is then beyond twice the limit. The model's thresholds are exact: tap plus balance at the loaded code, with parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen, divided by the ladder's own LSB, (tap15 - tap1) / 14 from its operating point in the same run, and not by the nominal 12.5 mV or by the span of the end transitions, which the loaded codes pull inward to about 6.8 mV an LSB. Its resolution is half the fine step, about 0.011 LSB. Known shifts of 2.4 and 3.7 mV through the bench's own steps read 0.21 and 0.33 LSB within it (tests/test_agreement.py).
+The agreement bench loads the same fifteen codes into the transistor converter and the model through trim_load, from value 4 on slice 1 to value 67 on slice 15, so that the lower thresholds move up and the upper ones down, by up to 40 mV. The transistor run uses the extracted slice, ladder, bias reference and clock buffer, with no search and no noise, and reads each comparator's own decision, q1 to q15. The model's thresholds come first, and each comparator is read in 0.25 mV steps within 1.25 mV of its model threshold, its window laid end to end with the others in three converter runs at once (slices 1 to 5, 6 to 10, 11 to 15). A comparator dithers over one or two of these fine steps about its crossing, so its transition is the first level of its window plus the count of 0 decisions less half a step. A window whose ends do not read 0 and 1 is read once more within half an LSB of the model's threshold, and a comparator that still does not turn inside it fails the run, since its difference is then beyond twice the limit. The model's thresholds are exact: tap plus balance at the loaded code, with parameters from block simulations in the same run. transition_error_lsb is the largest difference of the fifteen, divided by the ladder's own LSB, (tap15 - tap1) / 14 from its operating point in the same run, and not by the nominal 12.5 mV or by the span of the end transitions, which the loaded codes pull inward to about 6.8 mV an LSB. Its resolution is half the fine step, about 0.011 LSB. Known shifts of 2.4 and 3.7 mV through the bench's own steps read 0.21 and 0.33 LSB within it (tests/test_agreement.py).
 
 | Corner | transition_error_lsb | Resolution | Ladder LSB | Worst comparator | Windows read again |
 |---|---|---|---|---|---|
