@@ -144,6 +144,7 @@ The project needs signoff, the project's sign-off tool, with ngspice 45 (with d_
 | `make review-r25 review-r26 review-prune` | The slice's per-net junction totals against signoff's flat extraction, the latch clocks' couplings with the threshold at trim value 36, and the pruned netlist's counts |
 | `make review-r32` | The whole top's operating point over vin in conversion and in calibration at tt, slow, fast and three crossings, with every tap, and the vin return run at tt |
 | `make review-r37` | The subcircuit port test decks in plain ngspice, in its default mode and with ngbehavior=hsa (doc/notes/top-port-limit.md) |
+| `make review-ladder-gradient` | The schematic ladder with its units lengthened by 1 % and 5 % from end to end along the strip, at tt, slow and fast, its worst DNL and INL (doc/review/review-ladder-gradient.txt) |
 | `make model-params` | The model bench at tt, slow and fast, its parameter files in model/params and their table in the datasheet |
 | `make model-histogram model-spectrum model-residual` | Records too long for CI, on the model: a 65,536-sample code histogram, a 65,536-point spectrum, and the residual offset over 1,000 converters a corner (doc/review) |
 
