@@ -61,7 +61,7 @@ trim_load with rst_n low loads trim_in at reset release in place of the search, 
 
 ### Input switches
 
-Each slice's positive input reaches vin and its own tap through two T-switches of nfet_03v3_nvt 2/0.5 um devices, one from vin, closed in conversion, and one from the tap, closed while cal is high. Each T-switch is two natives in series, and the midpoint of the open one is pulled to VDD by a pfet_01v8 0.84/0.15 um. A native device still conducts at a Vgs of 0 V, so with vin low the native next to the vin pin leaks, but it leaks from VDD, while the native on the far side of the pulled midpoint sees about -0.9 V and is off. The taps therefore carry no current into the vin path in either state, and vin may sit anywhere from 0 V to VDD. The negative input carries the same six devices in their calibration states, so both inputs see the same devices.
+Each slice's positive input reaches vin and its own tap through two T-switches of nfet_03v3_nvt 2/0.5 um devices, one from vin, closed in conversion, and one from the tap, closed while cal is high. Each T-switch is two natives in series, and the midpoint of the open one is pulled to VDD by a pfet_01v8 0.84/0.15 um. A native device still conducts at a Vgs of 0 V, so with vin low the native next to the vin pin leaks, but it leaks from VDD, while the native on the far side of the pulled midpoint sees about -0.9 V and is off. With vin anywhere from 0 V to VDD, the taps therefore carry no current into the vin path in either state. The negative input carries the same six devices in their calibration states, so both inputs see the same devices.
 
 The whole top's operating point (benches/adc_op.sp on the schematic, `make review-r32`, record in doc/review/review-r32.txt, vin and the references through 50 ohm) was taken in conversion with vin at 0 V, 0.8 V, 1.0 V and VDD and in calibration with vin at 0 V and VDD, at tt, slow, fast and the crossings slow_lowres, fast_hot_low and fast_highres. In every case every tap stays within 0.09 mV of its value in conversion with vin at 0.9 V, against an aim of 2 mV. The largest shift is in calibration at fast_highres, where the leakage of the off devices at 125 C puts about 1 uA from VDD into the ladder. At tt and slow every tap stays within 0.1 uV.
 
@@ -76,7 +76,7 @@ With vin below the window the vin pin sources the current below from VDD. In con
 | fast_hot_low (ff, 1.62 V, 125 C, resistors and capacitors low) | 0.62 mA | 0.95 mA |
 | fast_highres (ff, 1.98 V, 125 C, resistors and capacitors high) | 0.72 mA | 1.08 mA |
 
-After calibration with vin at 0 V, the first codes after vin returns into the window are right. The adc_vin_return run at tt on the schematic holds vin at 0 V until 25 ns after cal_done, then steps it at a falling edge to the middle of code 3 and, four cycles later, to the middle of code 12. Every code from the first rising edge after each step is the step's code, taps 1, 8 and 15 stay within 0.001 mV of their in-window values while vin is at 0 V, and at the first rising edge after the step they are within 0.007 mV. These runs simulated the slice's schematic, not the extracted slice.
+The first code after vin steps back into the window from 0 V or from VDD can be wrong. Such steps were seen to give a wrong first code at the fast corner, and at tt after VDD, in runs of the whole converter on the extracted core with the logic co-simulated, each step taking vin to about 5 mV above a tap; in those runs every code from the second cycle after the step was right. No bench of the project repeats those runs. adc_vin_return is one run at tt on the schematic with nominal devices, and it steps from 0 V only. It holds vin at 0 V until 25 ns after cal_done, then steps it at a falling edge to the middle of code 3 and, four cycles later, to the middle of code 12. Every code from the first rising edge after each step is the step's code, taps 1, 8 and 15 stay within 0.001 mV of their in-window values while vin is at 0 V, and at the first rising edge after the step they are within 0.007 mV.
 
 ## Power-up
 
