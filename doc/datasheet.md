@@ -76,7 +76,7 @@ With vin below the window the vin pin sources the current below from VDD. In con
 | fast_hot_low (ff, 1.62 V, 125 C, resistors and capacitors low) | 0.62 mA | 0.95 mA |
 | fast_highres (ff, 1.98 V, 125 C, resistors and capacitors high) | 0.72 mA | 1.08 mA |
 
-The first code after vin steps back into the window from 0 V or from VDD can be wrong. Such steps were seen to give a wrong first code at the fast corner, and at tt after VDD, in runs of the whole converter on the extracted core with the logic co-simulated, each step taking vin to about 5 mV above a tap; in those runs every code from the second cycle after the step was right. No bench of the project repeats those runs. adc_vin_return is one run at tt on the schematic with nominal devices, and it steps from 0 V only. It holds vin at 0 V until 25 ns after cal_done, then steps it at a falling edge to the middle of code 3 and, four cycles later, to the middle of code 12. Every code from the first rising edge after each step is the step's code, taps 1, 8 and 15 stay within 0.001 mV of their in-window values while vin is at 0 V, and at the first rising edge after the step they are within 0.007 mV.
+The first code after vin steps back into the window from 0 V or from VDD can be wrong. Such steps were seen to give a wrong first code after both at fast and at the crossings fast_hot_low and fast_highres, and after VDD at tt, in runs of the whole converter on the extracted core with the logic co-simulated, each step taking vin to about 5 mV above a tap; in those runs every code from the second cycle after the step was right. No bench of the project repeats those runs. adc_vin_return is one run at tt on the schematic with nominal devices, and it steps from 0 V only. It holds vin at 0 V until 25 ns after cal_done, then steps it at a falling edge to the middle of code 3 and, four cycles later, to the middle of code 12. Every code from the first rising edge after each step is the step's code, taps 1, 8 and 15 stay within 0.001 mV of their in-window values while vin is at 0 V, and at the first rising edge after the step they are within 0.007 mV.
 
 ## Power-up
 
