@@ -95,7 +95,7 @@ The model, agreement and search runs of the same CI run (meas/model_bench.py, me
 
 In conversion the logic draws 0.30 mA at tt, 0.26 mA at slow and 0.36 mA at fast, from report_power on the routed logic with the switching activity of the logic bench's conversion (`make review-r22`, doc/review/review-r22.txt). With the 1.68 mA of analog supply current at tt the IP draws 1.98 mA in conversion, against the specification's 2.5 mA, and 3.52 mA during the 0.285 us of calibration (datasheet, "Supply current").
 
-The CI run took 3520 s, above the 45 minute bound of the cost work. The CI run of commit e84605c, before the ladder and the core were drawn, took 2399 s. The two ran the same number of whole-converter runs with 2 to 3.5 % more iterations each on the drawn ladder and the core's wire loads, but the adc_ramp runs took 927 to 1302 s of CPU each against 571 to 879 s, and the machine itself was slower: the lone-slice run of `make review-convergence` (slice_stair at tt, nothing else on the machine) took 78.1 s of CPU right after this CI run against 61.4 s at the time of the earlier one. Its three longest runs were agreement at slow (1420 s of CPU, in three converter runs at once), agreement at tt (1360 s) and adc_ramp fast sample 3 (1302 s). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples, and the power-up run, whose row is the project's own, started 37 minutes in and ended last, 56 minutes in; the fault runs took the last 169 s. A second CI run of the same commit, started when the first ended, exited 0 in 3408 s with every configuration in SIGNOFF PASS, its adc_ramp runs at 949 to 1172 s of CPU, and the lone-slice run took 79.8 s after it. The CI time is listed in signoff/pending.
+The CI run took 3520 s, above the 45 minute bound of the cost work. The CI run of commit e84605c, before the ladder and the core were drawn, took 2399 s. The two ran the same number of whole-converter runs with 2 to 3.5 % more iterations each on the drawn ladder and the core's wire loads, but the adc_ramp runs took 927 to 1302 s of CPU each against 571 to 879 s, and the machine itself was slower: the lone-slice run of `make review-convergence` (slice_stair at tt, nothing else on the machine) took 78.1 s of CPU right after this CI run against 61.4 s at the time of the earlier one. Its three longest runs were agreement at slow (1420 s of CPU, in three converter runs at once), agreement at tt (1360 s) and adc_ramp fast sample 3 (1302 s). signoff starts the runs in the order of the rows, the locked rows first, so the slice searches run before the DNL samples, and the power-up run, whose row is the project's own, started 37 minutes in and ended last, 56 minutes in; the fault runs took the last 169 s. A second CI run of the same commit, started when the first ended, exited 0 in 3408 s with every configuration in SIGNOFF PASS, its adc_ramp runs at 949 to 1172 s of CPU, and the lone-slice run took 79.8 s after it. A CI run of commit f4295bb, which changed the datasheet alone, exited 0 in 5670 s with every configuration in SIGNOFF PASS, 1530 s short of CI's 7200 s stop, its adc_ramp runs at 1644 to 2123 s of CPU each; the lone-slice run was not repeated after it. The CI time is listed in signoff/pending.
 
 ## Blocks
 
